@@ -1,0 +1,66 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+GEN := build/gen/gleam-gen
+KLAYOUT := klayout
+
+VARIANTS := $(shell $(PYTHON) cells/template.py --list)
+PLANS := $(VARIANTS:%=build/plan/%.json)
+GDS := $(VARIANTS:%=build/gds/%.gds)
+CDL := $(VARIANTS:%=build/cdl/%.cdl)
+VERILOG := $(VARIANTS:%=build/verilog/%.v)
+GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp) gen/CMakeLists.txt
+
+.PHONY: all venv gen views table test pytest signoff pcells clean
+.DELETE_ON_ERROR:
+
+all: views table
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# a build folder copied from elsewhere keeps that place's CMake cache: start afresh
+gen: $(GEN)
+$(GEN): $(GEN_SOURCES) $(VENV)/.done
+	@if [ -f build/gen/CMakeCache.txt ] && ! grep -q "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/gen$$" build/gen/CMakeCache.txt; then rm -rf build/gen; fi
+	cmake -S gen -B build/gen -DPython3_EXECUTABLE=$(CURDIR)/$(VPY) > build/cmake.log
+	cmake --build build/gen -j 2 >> build/cmake.log
+
+build/plan/%.json build/lef/%.lef: $(GEN) drives.toml rules/sg13g2.rules rules/sg13g2.pcells
+	@mkdir -p build/plan build/lef
+	$(GEN) --out build $*
+
+build/gds/%.gds: build/plan/%.json draw/draw_cell.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r draw/draw_cell.py -rd plan=$< -rd out=$@
+
+build/cdl/%.cdl build/verilog/%.v: cells/template.py drives.toml $(wildcard cells/*.cdl.in verilog/*.v)
+	$(PYTHON) cells/template.py $* build
+
+views: $(PLANS) $(GDS) $(CDL) $(VERILOG)
+
+table: $(PLANS)
+	@$(PYTHON) cells/areas.py $(PLANS)
+
+# the PCell footprints that gleam-gen reads, probed from the kit
+pcells:
+	$(KLAYOUT) -zz -r draw/pcell_table.py -rd out=rules/sg13g2.pcells
+
+pytest: views
+	$(VPY) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/gleam.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

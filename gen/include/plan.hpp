@@ -1,0 +1,131 @@
+#pragma once
+
+#include <z3++.h>
+
+#include "gleam.hpp"
+
+namespace gleam {
+
+// a placed PCell; metal lists the PCell's own metal, which draw_cell.py checks
+struct Instance {
+    std::string name, pcell;
+    std::vector<std::pair<std::string, std::string>> params;
+    Nm x = 0, y = 0;
+    int rotation = 0;  // degrees, counter-clockwise
+    std::vector<std::pair<std::string, Box>> metal;
+};
+
+struct Shape {
+    std::string layer, net;
+    Box box;
+    bool pin = false;
+};
+
+struct Label {
+    std::string layer, text;
+    Nm x = 0, y = 0;
+};
+
+// how close the drawn layout comes to each rule row
+struct RuleUse {
+    Nm least = 0;  // smallest margin over every place the rule governs
+    int places = 0;
+    std::string how;
+};
+
+struct Plan {
+    std::string cell;
+    Nm width = 0, height = 0;
+    std::vector<Instance> instances;
+    std::vector<Shape> shapes;
+    std::vector<Label> labels;
+    std::map<std::string, RuleUse> uses;
+    std::map<std::string, std::string> figures;
+};
+
+// fixed numbers of the template, from the rule table, the PCell table and drives.toml
+struct Geometry {
+    const Rules* rules = nullptr;
+    int nx = 1;
+    Nm m1_pitch, m2_pitch, height, rail, ring, vbt_y;
+    Nm edge;             // edge band width
+    Nm ring_psd;         // pSD around the ring's Activ, as npnG2.c asks of a tie merged with the HBTs'
+    Nm ring_in;          // the ring's Activ starts this far inside the tile
+    Nm ring_metal_edge;  // inner edge of the ring's side strips
+    Nm hbt_pitch_x, row_pitch_shared, row_pitch_apart, row_pitch_merge;
+    Box trans, tie_psd, tie_activ, bar_c, bar_b, pad_e;
+    std::vector<Box> strips_e;
+    Nm cut, cut_pitch, m1_end, m1_side, m2_end, m2_side;
+    Nm res_head, res_metal_in, res_metal_out, res_inset, res_implant, res_salblock;
+    Nm tap_implant, tap_cont_inset;
+    Nm s1, s1_wide, s2, s2_wide, w1, w2, w3;
+
+    static Geometry make(const Rules& rules, const Pcells& pcells, const Library& library, int nx);
+    int tracks_for(double current_ma) const;
+    Nm wire_height(int tracks) const { return (tracks - 1) * m1_pitch + w1; }
+    int vias_for(double current_ma) const;
+    int fit(Nm room, Nm enclosure) const;  // via cuts in a row that fit in room
+    Nm array(int cuts) const { return cuts * cut + (cuts - 1) * (cut_pitch - cut); }
+    Nm base_x() const { return bar_b.x1 + cut / 2 + m1_side; }  // base via, at the base bar's left end
+};
+
+// one HBT or resistor as placed
+struct PlacedHbt {
+    const HbtDef* def;
+    int row = 0, column = 0;
+    Nm x = 0;
+};
+
+struct PlacedRes {
+    const ResDef* def;
+    Nm x = 0, w = 0, l = 0;
+};
+
+struct Placement {
+    std::vector<PlacedHbt> hbts;
+    std::vector<PlacedRes> resistors;
+    Nm width = 0;
+    int columns = 0;
+};
+
+// solver help shared by place and tracks: every constraint is tracked under the
+// name of the rule row it comes from, so an unsat core names rules
+class Model {
+public:
+    explicit Model(z3::context& context, unsigned budget);
+    z3::expr grid(const std::string& name);  // an integer multiple of the 5 nm grid
+    z3::expr integer(const std::string& name);
+    void need(const std::string& rule, const z3::expr& margin);  // margin >= 0
+    void either(const std::string& rule, const std::vector<z3::expr>& margins);
+    void fact(const std::string& rule, const z3::expr& condition);
+    void watch(const std::string& rule, const z3::expr& margin);  // report only
+    // first solution, then each objective in turn within a count of checks
+    bool solve(const std::vector<z3::expr>& objectives, int steps);
+    z3::model& best() { return best_; }
+    Nm value(const z3::expr& e);
+    void report(std::map<std::string, RuleUse>& uses, const std::string& how);
+    z3::solver& solver() { return solver_; }
+
+private:
+    z3::expr tracker(const std::string& rule);
+    z3::expr_vector assumptions();
+    z3::context& context_;
+    z3::solver solver_;
+    z3::model best_;
+    std::vector<std::pair<std::string, z3::expr>> margins_;
+    std::map<std::string, z3::expr> tracks_;
+    int counter_ = 0;
+    unsigned budget_;
+};
+
+Placement place(const Variant& variant, const Geometry& geometry, z3::context& context,
+                const std::vector<Placement>& rejected, std::map<std::string, RuleUse>& uses);
+
+Plan route(const Variant& variant, const Geometry& geometry, const Placement& placement, z3::context& context,
+           std::map<std::string, RuleUse> uses);
+
+void write_plan_json(const Plan& plan, const std::string& path);
+void write_lef(const Plan& plan, const Variant& variant, const std::string& path);
+void write_rule_report(const Plan& plan, const Rules& rules, const std::string& path);
+
+}  // namespace gleam

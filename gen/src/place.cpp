@@ -1,0 +1,171 @@
+#include <algorithm>
+
+#include "plan.hpp"
+
+namespace gleam {
+
+namespace {
+
+const unsigned place_budget = 40000000;
+const int place_steps = 8;
+
+}  // namespace
+
+// HBTs go into columns of a shared-ring grid, two rows; resistors into the
+// bands above and below the ring. Width first, then wire length, then left.
+Placement place(const Variant& variant, const Geometry& g, z3::context& context,
+                const std::vector<Placement>& rejected, std::map<std::string, RuleUse>& uses) {
+    const Topology& topo = variant.topo;
+    const Rules& rules = *g.rules;
+    Model model(context, place_budget);
+    int count = static_cast<int>(topo.hbts.size());
+    int rows = 2;
+
+    z3::expr x_first = model.grid("x_first");
+    z3::expr columns = model.integer("columns");
+    z3::expr width = columns * static_cast<int>(g.m2_pitch);
+    std::vector<z3::expr> row, column, x;
+    for (auto& hbt : topo.hbts) {
+        row.push_back(model.integer("row_" + hbt.name));
+        column.push_back(model.integer("column_" + hbt.name));
+        x.push_back(x_first + column.back() * static_cast<int>(g.hbt_pitch_x));
+    }
+
+    for (int i = 0; i < count; ++i) {
+        model.fact("layout", row[i] >= 0 && row[i] < rows && column[i] >= 0 && column[i] < count);
+        if (topo.hbts[i].b == "VBT") model.fact("template.vbt_track", row[i] == 0);
+        for (int j = i + 1; j < count; ++j) model.fact("layout", row[i] != row[j] || column[i] != column[j]);
+    }
+
+    // the left column shares its tie ring with the guard ring's side strip; the
+    // right column shares it too, or keeps pSD.b from the strip's pSD
+    Nm psd_b = rules.nm("pSD.b");
+    model.fact("template.ring", x_first == static_cast<int>(g.ring_in - g.tie_activ.x1));
+    model.need("template.edge", x_first + static_cast<int>(g.tie_psd.x1));
+    for (int i = 0; i < count; ++i) {
+        z3::expr shared = width - x[i] == static_cast<int>(g.ring_in + g.tie_activ.x2);
+        z3::expr apart = width - x[i] - static_cast<int>(g.tie_psd.x2 + psd_b + 2 * g.ring_psd + g.ring);
+        model.fact("pSD.b", shared || apart >= 0);
+        model.watch("pSD.b", z3::ite(shared, context.int_val(0), apart));
+    }
+
+    // resistors in their bands, clear of the edge bands and of each other
+    std::vector<z3::expr> res_x;
+    std::vector<PlacedRes> placed_res;
+    for (auto& res : topo.resistors) {
+        PlacedRes placed{&res};
+        placed.w = res.kind == "load" ? variant.drive.rl_w : variant.drive.re_w;
+        placed.l = res.kind == "load" ? variant.drive.rl_l : variant.drive.re_l;
+        placed_res.push_back(placed);
+        z3::expr left = model.grid("x_" + res.name);
+        res_x.push_back(left);
+        model.need("template.edge", left - static_cast<int>(g.res_salblock + g.edge));
+        model.need("template.edge", width - left - static_cast<int>(placed.w + g.res_salblock + g.edge));
+        model.need("M1.e", left + static_cast<int>(g.res_inset - g.ring_metal_edge - g.s1_wide));
+        model.need("M1.e", width - left - static_cast<int>(placed.w - g.res_inset + g.ring_metal_edge + g.s1_wide));
+    }
+    Nm salblock_gap = rules.nm("Sal.b");
+    for (size_t i = 0; i < topo.resistors.size(); ++i)
+        for (size_t j = i + 1; j < topo.resistors.size(); ++j) {
+            if (topo.resistors[i].band != topo.resistors[j].band) continue;
+            Nm reach_i = placed_res[i].w + 2 * g.res_salblock + salblock_gap;
+            Nm reach_j = placed_res[j].w + 2 * g.res_salblock + salblock_gap;
+            model.either("Sal.b", {res_x[j] - res_x[i] - static_cast<int>(reach_i),
+                                   res_x[i] - res_x[j] - static_cast<int>(reach_j)});
+        }
+
+    // the tail's base runs down to the VBT track past the bottom band: keep the
+    // emitter resistors' stubs off its column
+    for (int i = 0; i < count; ++i) {
+        if (topo.hbts[i].b != "VBT") continue;
+        z3::expr base = x[i] + static_cast<int>(g.base_x());
+        Nm base_half = g.cut / 2 + g.m2_side;
+        for (size_t j = 0; j < topo.resistors.size(); ++j) {
+            if (topo.resistors[j].band != Band::Bottom) continue;
+            double amps = variant.drive.itail_ma * topo.current.at(topo.resistors[j].top);
+            Nm half = g.array(g.vias_for(amps)) / 2 + g.m2_end;
+            z3::expr centre = res_x[j] + static_cast<int>(placed_res[j].w / 2);
+            model.either("M2.e", {centre - static_cast<int>(half + g.s2_wide + base_half) - base,
+                                  base - static_cast<int>(half + g.s2_wide + base_half) - centre});
+        }
+    }
+
+    // placements tried before that did not route
+    for (auto& old : rejected) {
+        z3::expr_vector differs(context);
+        for (int i = 0; i < count; ++i)
+            differs.push_back(row[i] != old.hbts[i].row || column[i] != old.hbts[i].column);
+        model.fact("layout", z3::mk_or(differs));
+    }
+
+    // wire length: each net's span over its terminals, and a column's width
+    // for every HBT row a net has to cross
+    std::map<std::string, std::vector<z3::expr>> points;
+    std::map<std::string, std::vector<z3::expr>> channels;
+    for (int i = 0; i < count; ++i) {
+        auto& hbt = topo.hbts[i];
+        for (auto [net, above] : {std::pair{hbt.c, 1}, std::pair{hbt.b, 0}, std::pair{hbt.e, 0}}) {
+            points[net].push_back(x[i]);
+            if (net != "VBT") channels[net].push_back(row[i] + above);
+        }
+    }
+    for (size_t j = 0; j < topo.resistors.size(); ++j) {
+        auto& res = topo.resistors[j];
+        z3::expr centre = res_x[j] + static_cast<int>(placed_res[j].w / 2);
+        std::string net = res.band == Band::Top ? res.bottom : res.top;
+        points[net].push_back(centre);
+        channels[net].push_back(context.int_val(res.band == Band::Top ? rows : 0));
+    }
+    z3::expr length = context.int_val(0);
+    for (auto& [net, list] : points) {
+        if (net == "GND" || net == "VEE" || net == "VBT" || list.size() < 2) continue;
+        z3::expr lo = model.grid("lo_" + net), hi = model.grid("hi_" + net);
+        for (auto& point : list) model.fact("layout", lo <= point && point <= hi);
+        length = length + (hi - lo);
+        auto& chans = channels[net];
+        for (int r = 0; r < rows; ++r) {
+            z3::expr_vector below(context), above(context);
+            for (auto& c : chans) {
+                below.push_back(c <= r);
+                above.push_back(c >= r + 1);
+            }
+            length = length + z3::ite(z3::mk_or(below) && z3::mk_or(above),
+                                      context.int_val(static_cast<int>(g.hbt_pitch_x)), context.int_val(0));
+        }
+    }
+    z3::expr packed = x_first;
+    for (auto& left : res_x) packed = packed + left / 16;
+    model.fact("layout", columns >= 1 && columns <= 1000);
+    model.solve({columns, length, packed}, place_steps);
+    model.report(uses, "place");
+
+    Placement result;
+    result.columns = 0;
+    Nm first = model.value(x_first);
+    for (int i = 0; i < count; ++i) {
+        PlacedHbt hbt{&topo.hbts[i]};
+        hbt.row = static_cast<int>(model.value(row[i]));
+        hbt.column = static_cast<int>(model.value(column[i]));
+        hbt.x = first + hbt.column * g.hbt_pitch_x;
+        result.columns = std::max(result.columns, hbt.column + 1);
+        result.hbts.push_back(hbt);
+    }
+    for (size_t j = 0; j < placed_res.size(); ++j) {
+        placed_res[j].x = model.value(res_x[j]);
+        result.resistors.push_back(placed_res[j]);
+    }
+    result.width = model.value(width);
+
+    // shared tie rings: neighbours in a row sit exactly at the npnG2.b distance
+    for (auto& a : result.hbts)
+        for (auto& b : result.hbts)
+            if (a.row == b.row && b.column == a.column + 1) {
+                auto& use = uses["npnG2.b"];
+                use.least = 0;
+                use.places += 1;
+                use.how = "place";
+            }
+    return result;
+}
+
+}  // namespace gleam

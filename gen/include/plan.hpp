@@ -124,6 +124,10 @@ Placement place(const Variant& variant, const Geometry& geometry, z3::context& c
 Plan route(const Variant& variant, const Geometry& geometry, const Placement& placement, z3::context& context,
            std::map<std::string, RuleUse> uses);
 
+// the tile's vertical stack alone, before any placement: a rule that cannot fit
+// the tile gives its unsat core at once
+void check_template(const Variant& variant, const Geometry& geometry);
+
 void write_plan_json(const Plan& plan, const std::string& path);
 void write_lef(const Plan& plan, const Variant& variant, const std::string& path);
 void write_rule_report(const Plan& plan, const Rules& rules, const std::string& path);

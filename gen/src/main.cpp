@@ -2,6 +2,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <set>
 
 #include "plan.hpp"
 
@@ -10,7 +11,7 @@ using namespace gleam;
 
 namespace {
 
-const int placement_attempts = 1;
+const int placement_attempts = 8;
 
 void usage() {
     std::cerr << "usage: gleam-gen [--drives FILE] [--rules FILE] [--pcells FILE] [--out DIR] VARIANT\n"
@@ -72,11 +73,12 @@ int main(int argc, char** argv) {
         auto variant = parse_variant(name, library, rules);
         auto geometry = Geometry::make(rules, pcells, library, variant.drive.nx);
 
+        check_template(variant, geometry);
         z3::context context;
         std::vector<Placement> rejected;
         Plan plan;
         bool routed = false;
-        std::vector<std::string> last_core;
+        std::set<std::string> cores;
         for (int attempt = 0; attempt < placement_attempts && !routed; ++attempt) {
             std::map<std::string, RuleUse> uses;
             auto placement = place(variant, geometry, context, rejected, uses);
@@ -92,11 +94,11 @@ int main(int argc, char** argv) {
                     for (auto& rule : unsat.core) std::cerr << " " << rule;
                     std::cerr << "\n";
                 }
-                last_core = unsat.core;
+                cores.insert(unsat.core.begin(), unsat.core.end());
                 rejected.push_back(placement);
             }
         }
-        if (!routed) throw Unsat(last_core);
+        if (!routed) throw Unsat({cores.begin(), cores.end()});
 
         fs::create_directories(fs::path(out) / "plan");
         fs::create_directories(fs::path(out) / "lef");
@@ -112,9 +114,7 @@ int main(int argc, char** argv) {
         std::cerr << "gleam-gen: " << error.what() << "\n";
         return 2;
     } catch (const Unsat& unsat) {
-        std::cerr << "unsat:";
-        for (auto& rule : unsat.core) std::cerr << " " << rule;
-        std::cerr << "\n";
+        for (auto& rule : unsat.core) std::cerr << "unsat: " << rule << "\n";
         return 3;
     } catch (const Undecided& undecided) {
         std::cerr << "gleam-gen: undecided: " << undecided.what() << "\n";

@@ -67,6 +67,11 @@ Geometry Geometry::make(const Rules& rules, const Pcells& pcells, const Library&
     g.w2 = rules.nm("M2.a");
     g.w3 = rules.nm("M3.a");
 
+    // neighbouring tracks: a narrow wire beside a via pad, and beside a wide wire
+    Nm pad_half = g.cut / 2 + g.m1_end;
+    if (g.m1_pitch - pad_half - g.w1 / 2 < g.s1) throw Unsat({"M1.a", "M1.b", "template.metal1_pitch"});
+    if (g.m1_pitch - g.w1 < g.s1_wide) throw Unsat({"M1.a", "M1.e", "template.metal1_pitch"});
+
     g.hbt_pitch_x = g.trans.x2 - g.tie_psd.x1 + rules.nm("npnG2.b");
     g.row_pitch_shared = g.trans.y2 - g.tie_psd.y1 + rules.nm("npnG2.b");
     g.row_pitch_merge = g.tie_activ.y2 - g.tie_activ.y1;

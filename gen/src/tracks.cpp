@@ -44,25 +44,22 @@ std::string um_text(Nm value) { return fmt_um(value) + "u"; }
 
 }  // namespace
 
-Plan route(const Variant& variant, const Geometry& g, const Placement& placement, z3::context& context,
-           std::map<std::string, RuleUse> uses) {
-    const Topology& topo = variant.topo;
+// the vertical stack: rows, guard ring strips and resistor bands, the same for
+// every placement of a variant
+struct Stack {
+    z3::expr y0, y1, ring_low, ring_high;
+    std::vector<z3::expr> res_y;
+    Nm base_pad_low = 0;
+
+    z3::expr row(int r) const { return r == 0 ? y0 : y1; }
+};
+
+Stack stack(Model& model, z3::context& context, const Geometry& g, const std::vector<PlacedRes>& resistors) {
     const Rules& rules = *g.rules;
-    const double itail = variant.drive.itail_ma;
-    Model model(context, track_budget);
+    const Nm H = g.height;
     auto num = [&](Nm value) { return context.int_val(static_cast<int64_t>(value)); };
-    auto current = [&](const std::string& net) {
-        auto found = topo.current.find(net);
-        return found == topo.current.end() ? 0.0 : found->second * itail;
-    };
-
-    const Nm H = g.height, W = placement.width, pitch1 = g.m1_pitch, pitch2 = g.m2_pitch;
-    const Nm half_cut = g.cut / 2;
-
-    // vertical positions
     z3::expr y0 = model.grid("row0"), y1 = model.grid("row1");
     z3::expr ring_low = model.grid("ring_low"), ring_high = model.grid("ring_high");
-    std::vector<z3::expr> row_y = {y0, y1};
     model.need("npnG2.b", y1 - y0 - num(g.row_pitch_shared));
     model.either("Act.b", {num(g.row_pitch_merge) - (y1 - y0), y1 - y0 - num(g.row_pitch_apart)});
     Nm psd_rows = g.tie_psd.y2 - g.tie_psd.y1;
@@ -86,7 +83,7 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
 
     // resistor bands
     std::vector<z3::expr> res_y;
-    for (auto& res : placement.resistors) {
+    for (auto& res : resistors) {
         z3::expr y = model.grid("y_" + res.def->name);
         res_y.push_back(y);
         Nm l = res.l;
@@ -113,9 +110,34 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         }
     }
 
-    // channel bands for Metal1 tracks; the base via pad reaches below the base bar
     Nm bar_b_mid_y = (g.bar_b.y1 + g.bar_b.y2) / 2;
     Nm base_pad_low = std::min(g.bar_b.y1, bar_b_mid_y - g.cut / 2 - g.m1_end);
+    return {y0, y1, ring_low, ring_high, res_y, base_pad_low};
+}
+
+Plan route(const Variant& variant, const Geometry& g, const Placement& placement, z3::context& context,
+           std::map<std::string, RuleUse> uses) {
+    const Topology& topo = variant.topo;
+    const Rules& rules = *g.rules;
+    const double itail = variant.drive.itail_ma;
+    Model model(context, track_budget);
+    auto num = [&](Nm value) { return context.int_val(static_cast<int64_t>(value)); };
+    auto current = [&](const std::string& net) {
+        auto found = topo.current.find(net);
+        return found == topo.current.end() ? 0.0 : found->second * itail;
+    };
+
+    const Nm H = g.height, W = placement.width, pitch1 = g.m1_pitch, pitch2 = g.m2_pitch;
+    const Nm half_cut = g.cut / 2;
+
+    // vertical positions
+    Stack v = stack(model, context, g, placement.resistors);
+    z3::expr y0 = v.y0, y1 = v.y1, ring_low = v.ring_low, ring_high = v.ring_high;
+    std::vector<z3::expr> row_y = {y0, y1};
+    auto& res_y = v.res_y;
+
+    // channel bands for Metal1 tracks; the base via pad reaches below the base bar
+    Nm base_pad_low = v.base_pad_low;
     auto channel_low = [&](int c, Nm space) -> z3::expr {
         if (c == 0) return ring_low + num(g.ring + g.s1_wide);
         return row_y[c - 1] + num(g.bar_c.y2 + space);
@@ -585,6 +607,27 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
     plan.figures["ring"] = fmt_um(low_ring) + " " + fmt_um(high_ring);
     plan.figures["columns"] = std::to_string(placement.columns);
     return plan;
+}
+
+void check_template(const Variant& variant, const Geometry& g) {
+    z3::context context;
+    Model model(context, track_budget);
+    auto num = [&](Nm value) { return context.int_val(static_cast<int64_t>(value)); };
+    std::vector<PlacedRes> resistors;
+    for (auto& res : variant.topo.resistors) {
+        PlacedRes placed{&res};
+        placed.w = res.kind == "load" ? variant.drive.rl_w : variant.drive.re_w;
+        placed.l = res.kind == "load" ? variant.drive.rl_l : variant.drive.re_l;
+        resistors.push_back(placed);
+    }
+    Stack v = stack(model, context, g, resistors);
+
+    // every channel holds at least one narrow track with its via pads
+    Nm track = 2 * (g.array(1) / 2 + g.m1_end);
+    model.need("template.tile_tracks", v.y0 + num(v.base_pad_low - g.s1) - (v.ring_low + num(g.ring + g.s1_wide + track)));
+    model.need("template.tile_tracks", v.y1 + num(v.base_pad_low - g.s1) - (v.y0 + num(g.bar_c.y2 + g.s1 + track)));
+    model.need("template.tile_tracks", v.ring_high - num(g.s1_wide) - (v.y1 + num(g.bar_c.y2 + g.s1 + track)));
+    model.solve({}, 0);
 }
 
 }  // namespace gleam

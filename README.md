@@ -1,0 +1,63 @@
+# gleam-latch
+
+Upset-aware SiGe HBT current-mode latches, flip-flops, clock muxes and clock gates for
+IHP SG13G2, generated for multi-Gbit/s serial links in space. Each cell is placed and
+tracked by `gleam-gen` (C++17 with z3), drawn with the kit's SG13_dev PCells in KLayout,
+and signed off with the kit's DRC and LVS and simulation after extraction.
+
+## Commands
+
+    make          # set-up, generator, every variant generated and drawn, table of sizes
+    make test     # the tests, then signoff run signoff/gleam.toml
+
+`make` makes `.venv` with the Python packages of `requirements.txt`, builds
+`build/gen/gleam-gen`, and writes for each variant of `drives.toml` its plan, LEF, GDS,
+CDL and Verilog under `build/`. It ends with a table of variants and areas. `make test`
+runs pytest on the generator, the drawing and the templates, then the sign-off. It passes
+only on SIGNOFF PASS, or on SIGNOFF OPEN with every open item in `signoff/pending`.
+
+## Tools
+
+The project needs these on the machine: `signoff` (the sign-off; only its last line
+`SIGNOFF PASS` means signed off), KLayout with the kit's PCells, ngspice, Magic, Netgen
+and Icarus Verilog, which `signoff` runs, and the kit at `$PDK_ROOT/ihp-sg13g2`. From
+Debian it uses cmake, g++, make and python3-venv, which `.ci/run` installs. z3++.h and
+libz3 come from the PyPI package z3-solver (5.5.0.0), which CMake finds through
+`python -c "import z3"` in `.venv`; no z3 from elsewhere is used.
+
+## Cells
+
+| variant | Nx | Itail | RL | RE | size (um) |
+|---|---|---|---|---|---|
+| cml_lat_nx1_i0p5 | 1 | 0.5 mA | 600 ohm | 1000 ohm | 25.44 x 26.88 |
+| cml_lat_nx1_i1p5 | 1 | 1.5 mA | 200 ohm | 294 ohm | 25.44 x 26.88 |
+
+cml_lat is the latch stage of circuit A: transparent while CK = 1, Q follows D. Data pins
+sit at L1 (GND to GND - 0.3 V), clock pins one Vbe lower (L2). VBT is the tail bias, one
+Metal3 track across the tile at the same height in every cell. RE of each drive is sized
+from that drive's own Vbe, so every drive takes its tail current from the same VBT.
+
+## Layout
+
+| item | source |
+|---|---|
+| drives, tile height, VBT track | drives.toml |
+| rule rows the generator reads | rules/sg13g2.rules |
+| PCell footprints | rules/sg13g2.pcells, written by `make pcells` (draw/pcell_table.py) |
+| topologies | gen/src/topology.cpp |
+| CDL | cells/CELL.cdl.in, filled from drives.toml by cells/template.py |
+| Verilog | verilog/CELL.v, renamed per variant by cells/template.py |
+| LEF | lef/, written by gleam-gen; signoff holds it equal to the rebuilt one |
+
+The tile is 64 Metal1 tracks (26.88 um) high and a whole number of 0.48 um Metal2 tracks
+wide. GND and VEE run on Metal1 along the top and bottom edges. The HBTs sit in two rows
+inside a contacted ptap1 ring on VEE; loads lie between the ring and GND, the tail
+resistor between the ring and VEE. Signal pins are Metal2 pieces on 0.48 um columns
+across two free Metal3 tracks. `build/plan/VARIANT.rules.txt` lists for each rule row how
+close the layout comes to it: binding, or the slack the grid leaves.
+
+gleam-gen exits 2 on a bad drive, an unknown cell or a garbled or missing rule table,
+naming the value or line, and 3 with `unsat: RULE` lines when the rules cannot fit the
+tile. It writes no output on failure.
+
+GND is ngspice's name for ground, so the sign-off biases GND at 0 V and VEE at -vdd.

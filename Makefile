@@ -30,6 +30,7 @@ $(VENV)/.done: requirements.txt
 # a build folder copied from elsewhere keeps that place's CMake cache: start afresh
 gen: $(GEN)
 $(GEN): $(GEN_SOURCES) $(VENV)/.done
+	@mkdir -p build
 	@if [ -f build/gen/CMakeCache.txt ] && ! grep -q "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/gen$$" build/gen/CMakeCache.txt; then rm -rf build/gen; fi
 	cmake -S gen -B build/gen -DPython3_EXECUTABLE=$(CURDIR)/$(VPY) > build/cmake.log
 	cmake --build build/gen -j 2 >> build/cmake.log

@@ -16,7 +16,7 @@ CDL := $(VARIANTS:%=build/cdl/%.cdl)
 VERILOG := $(VARIANTS:%=build/verilog/%.v)
 GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen views table test pytest signoff pcells clean
+.PHONY: all venv gen views table test pytest signoff pcells review clean
 .DELETE_ON_ERROR:
 
 all: views table
@@ -54,6 +54,14 @@ table: $(PLANS)
 # the PCell footprints that gleam-gen reads, probed from the kit
 pcells:
 	$(KLAYOUT) -zz -r draw/pcell_table.py -rd out=rules/sg13g2.pcells
+
+# schematic runs of the second plan review's cases, not part of the tests
+review: $(CDL)
+	@mkdir -p build/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
+	cd build/review && for deck in mixed_bias output_load; do \
+	  PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/review/$$deck.sp > $$deck.log 2>&1 || exit 1; \
+	  grep -E "^(temp|cl) " $$deck.log; done
 
 pytest: views
 	$(VPY) -m pytest -q tests

@@ -95,5 +95,13 @@ def test_rule_report_states_every_row(gen, tmp_path):
     report = outputs[2].read_text().splitlines()
     states = {line.split()[0]: line.split()[3] for line in report if not line.startswith("#")}
     assert states.keys() == rows(ROOT / "rules" / "sg13g2.rules").keys()
-    assert set(states.values()) <= {"binding", "slack", "unused", "read", "limit"}
+    assert set(states.values()) <= {"binding", "slack", "unused", "read", "margin"}
     assert states["npnG2.b"] == "binding"
+
+
+@pytest.mark.parametrize("variant", variants())
+def test_no_rule_row_violated(gen, tmp_path, variant):
+    result, outputs = generate(gen, tmp_path, variant)
+    assert result.returncode == 0, result.stderr
+    report = outputs[2].read_text()
+    assert "VIOLATED" not in report, report

@@ -128,20 +128,29 @@ void write_rule_report(const Plan& plan, const Rules& rules, const std::string& 
     auto out = open(path);
     out << "# rule rows against the layout of " << plan.cell << ", written by gleam-gen\n";
     out << "# binding: the layout sits at the value somewhere; slack: the least margin the grid leaves\n";
+    out << "# margin in um, um2 for areas, mA for currents\n";
     out << "# rule        value      margin     state       places  stage\n";
     for (auto& rule : rules.rows()) {
         std::ostringstream line;
         line << std::left << std::setw(12) << rule.name << " " << std::setw(10) << rule.value << " ";
         auto found = plan.uses.find(rule.name);
         bool length = rule.kind == "space" || rule.kind == "width" || rule.kind == "enclosure" || rule.kind == "endcap";
+        bool area = rule.kind == "area";
+        bool current = rule.kind == "current" || rule.kind == "density";
         if (found == plan.uses.end() || found->second.places == 0) {
-            line << std::setw(10) << "-" << " " << (length ? "unused" : "read");
+            line << std::setw(10) << "-" << " " << (length || area ? "unused" : "read");
         } else {
+            // lengths in nm, areas in nm2, currents in uA
             auto& use = found->second;
-            std::string margin = length ? fmt_um(use.least) : std::to_string(use.least);
-            std::string state = !length ? "limit" : use.least == 0 ? "binding" : use.least < 0 ? "VIOLATED" : "slack";
-            line << std::setw(10) << margin << " " << std::setw(11) << state << " " << std::setw(7) << use.places << " "
-                 << use.how;
+            std::ostringstream margin;
+            margin.setf(std::ios::fixed);
+            margin.precision(3);
+            if (area) margin << use.least / 1e6;
+            else if (current) margin << use.least / 1e3;
+            else margin << to_um(use.least);
+            std::string state = use.least < 0 ? "VIOLATED" : current ? "margin" : use.least == 0 ? "binding" : "slack";
+            line << std::setw(10) << margin.str() << " " << std::setw(11) << state << " " << std::setw(7) << use.places
+                 << " " << use.how;
         }
         out << line.str() << "\n";
     }

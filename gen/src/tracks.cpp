@@ -27,6 +27,7 @@ struct Piece {
     Nm fx1 = 0, fx2 = 0;
     bool wide = false;
     int group = -1;  // pieces of one group join: a stub and its pad, stubs sharing a via array
+    double amps = 0;
 };
 
 // a connection landing on a track with a via array
@@ -38,6 +39,7 @@ struct Landing {
     Nm x1 = 0, x2 = 0;        // the stubs' common x range, for landings of fixed x
     bool fixed = false;
     int group = -1;
+    double amps = 0;
 };
 
 std::string um_text(Nm value) { return fmt_um(value) + "u"; }
@@ -246,7 +248,7 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         auto& t = tracks[track_of.at({net, channel})];
         int columns = via_columns(t, x2 - x1, amps, what);
         Piece p{net, what, num(x1), num(x2), track_above ? terminal_end : track_end(t, false),
-                track_above ? track_end(t, true) : terminal_end, true, x1, x2, x2 - x1 > 390, groups++};
+                track_above ? track_end(t, true) : terminal_end, true, x1, x2, x2 - x1 > 390, groups++, amps};
         model.fact("layout", p.y1 < p.y2);
 
         // stubs of one net meeting one track where their x ranges overlap share one via array
@@ -263,12 +265,13 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
             other.columns = shared;
             other.x1 = low;
             other.x2 = high;
+            other.amps = std::max(other.amps, amps);
             p.group = other.group;
             pieces.push_back(p);
             return p.group;
         }
         pieces.push_back(p);
-        landings.push_back({index, num((x1 + x2) / 2 / grid * grid), columns, track_above, x1, x2, true, p.group});
+        landings.push_back({index, num((x1 + x2) / 2 / grid * grid), columns, track_above, x1, x2, true, p.group, amps});
         return p.group;
     };
 
@@ -368,9 +371,10 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
             }
             auto& above = tracks[track_of.at({net, r + 1})];
             pieces.push_back({net, net + ".through" + std::to_string(r), x - num(width / 2), x + num(width / 2),
-                              track_end(below, false), track_end(above, true), false, 0, 0, width > 390, groups++});
-            landings.push_back({track_of.at({net, r}), x, columns, false, 0, 0, false});
-            landings.push_back({track_of.at({net, r + 1}), x, columns, true, 0, 0, false});
+                              track_end(below, false), track_end(above, true), false, 0, 0, width > 390, groups++,
+                              amps});
+            landings.push_back({track_of.at({net, r}), x, columns, false, 0, 0, false, -1, amps});
+            landings.push_back({track_of.at({net, r + 1}), x, columns, true, 0, 0, false, -1, amps});
         }
     }
 
@@ -601,6 +605,26 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
     fixed("M2.c", g.m2_side - rules.nm("M2.c"));
     fixed("M2.c1", g.m2_end - rules.nm("M2.c1"));
     for (auto& r : placement.resistors) fixed("Rppd.a", r.w - rules.nm("Rppd.a"));
+
+    // current limits, margins in uA
+    auto micro = [](double milliamps) { return static_cast<Nm>(std::llround(milliamps * 1000.0)); };
+    for (auto& t : tracks) {
+        double amps = track_current(t.net, t.channel);
+        if (t.tracks == 1) fixed("IMAXM1", micro(rules.value("IMAXM1") - amps));
+        else fixed("JMAXM1", micro(rules.value("JMAXM1") * to_um(t.wire) - amps));
+    }
+    for (auto& landing : landings) {
+        auto& t = tracks[landing.track];
+        fixed("JMAXVIA1", micro(landing.columns * t.rows * rules.value("JMAXVIA1") - landing.amps));
+    }
+    for (auto& p : pieces) {
+        if (p.amps <= 0) continue;
+        Nm width = p.fixed_x ? p.fx2 - p.fx1 : model.value(p.x2) - model.value(p.x1);
+        if (width <= 300) fixed("IMAXM2", micro(rules.value("IMAXM2") - p.amps));
+        else fixed("JMAXM2", micro(rules.value("JMAXM2") * to_um(width) - p.amps));
+    }
+    fixed("ICMAX", micro(rules.value("ICMAX") - itail / g.nx));
+    for (auto& r : placement.resistors) fixed("IMRPPD", micro(rules.value("IMRPPD") * to_um(r.w) - itail));
     plan.uses = uses;
 
     plan.figures["rows"] = fmt_um(row0) + " " + fmt_um(row1);

@@ -100,9 +100,7 @@ def tap_rows(layout, out):
     dbu = layout.dbu
     cell = layout.create_cell("ptap1", "SG13_dev", {"w": "5u", "l": "0.5u"})
     activ = region(layout, cell, 1, 0).bbox()
-    psd = region(layout, cell, 14, 0).bbox()
     cuts = region(layout, cell, 6, 0).bbox()
-    out.append(f"ptap1 - implant - {um((activ.left - psd.left) * dbu)}")
     out.append(f"ptap1 - cont_inset - {um((cuts.bottom - activ.bottom) * dbu)}")
 
 

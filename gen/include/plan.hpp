@@ -57,7 +57,7 @@ struct Geometry {
     std::vector<Box> strips_e;
     Nm cut, cut_pitch, m1_end, m1_side, m2_end, m2_side;
     Nm res_head, res_metal_in, res_metal_out, res_inset, res_implant, res_salblock;
-    Nm tap_implant, tap_cont_inset;
+    Nm tap_cont_inset;
     Nm s1, s1_wide, s2, s2_wide, w1, w2, w3;
 
     static Geometry make(const Rules& rules, const Pcells& pcells, const Library& library, int nx);

@@ -47,7 +47,6 @@ Geometry Geometry::make(const Rules& rules, const Pcells& pcells, const Library&
     g.res_inset = pcells.constant("rppd", "metal_inset");
     g.res_implant = pcells.constant("rppd", "implant");
     g.res_salblock = pcells.constant("rppd", "salblock");
-    g.tap_implant = pcells.constant("ptap1", "implant");
     g.tap_cont_inset = pcells.constant("ptap1", "cont_inset");
 
     // the kit's via_stack is drawn as it is: a rule it cannot meet has no solution

@@ -21,7 +21,7 @@ struct Track {
 
 // a vertical Metal2 piece between a terminal, a track or a pin
 struct Piece {
-    std::string net, what;  // what: terminal or piece name; one terminal's pieces may touch
+    std::string net, what;
     z3::expr x1, x2, y1, y2;
     bool fixed_x = false;
     Nm fx1 = 0, fx2 = 0;
@@ -35,7 +35,6 @@ struct Landing {
     int track = -1;
     z3::expr x;  // centre of the array
     int columns = 1;
-    bool from_below = false;  // the Metal2 comes up from below the track
     Nm x1 = 0, x2 = 0;        // the stubs' common x range, for landings of fixed x
     bool fixed = false;
     int group = -1;
@@ -44,16 +43,12 @@ struct Landing {
 
 std::string um_text(Nm value) { return fmt_um(value) + "u"; }
 
-}  // namespace
-
 // the vertical stack: rows, guard ring strips and resistor bands, the same for
 // every placement of a variant
 struct Stack {
     z3::expr y0, y1, ring_low, ring_high;
     std::vector<z3::expr> res_y;
     Nm base_pad_low = 0;
-
-    z3::expr row(int r) const { return r == 0 ? y0 : y1; }
 };
 
 Stack stack(Model& model, z3::context& context, const Geometry& g, const std::vector<PlacedRes>& resistors) {
@@ -116,6 +111,8 @@ Stack stack(Model& model, z3::context& context, const Geometry& g, const std::ve
     Nm base_pad_low = std::min(g.bar_b.y1, bar_b_mid_y - g.cut / 2 - g.m1_end);
     return {y0, y1, ring_low, ring_high, res_y, base_pad_low};
 }
+
+}  // namespace
 
 Plan route(const Variant& variant, const Geometry& g, const Placement& placement, z3::context& context,
            std::map<std::string, RuleUse> uses) {
@@ -271,7 +268,7 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
             return p.group;
         }
         pieces.push_back(p);
-        landings.push_back({index, num((x1 + x2) / 2 / grid * grid), columns, track_above, x1, x2, true, p.group, amps});
+        landings.push_back({index, num((x1 + x2) / 2 / grid * grid), columns, x1, x2, true, p.group, amps});
         return p.group;
     };
 
@@ -373,8 +370,8 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
             pieces.push_back({net, net + ".through" + std::to_string(r), x - num(width / 2), x + num(width / 2),
                               track_end(below, false), track_end(above, true), false, 0, 0, width > 390, groups++,
                               amps});
-            landings.push_back({track_of.at({net, r}), x, columns, false, 0, 0, false, -1, amps});
-            landings.push_back({track_of.at({net, r + 1}), x, columns, true, 0, 0, false, -1, amps});
+            landings.push_back({track_of.at({net, r}), x, columns, 0, 0, false, -1, amps});
+            landings.push_back({track_of.at({net, r + 1}), x, columns, 0, 0, false, -1, amps});
         }
     }
 

@@ -16,7 +16,7 @@ CDL := $(VARIANTS:%=build/cdl/%.cdl)
 VERILOG := $(VARIANTS:%=build/verilog/%.v)
 GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen views table test pytest signoff pcells review clean
+.PHONY: all venv gen views table test pytest signoff pcells lef review clean
 .DELETE_ON_ERROR:
 
 all: views table
@@ -50,6 +50,10 @@ views: $(PLANS) $(GDS) $(CDL) $(VERILOG)
 
 table: $(PLANS)
 	@$(PYTHON) cells/areas.py $(PLANS)
+
+# the committed LEF, which signoff holds equal to the rebuilt one
+lef: $(PLANS)
+	cp $(VARIANTS:%=build/lef/%.lef) lef/
 
 # the PCell footprints that gleam-gen reads, probed from the kit
 pcells:

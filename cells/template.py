@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Fills a cell's hand-written CDL and Verilog templates with the values of one drive.
-
-    cells/template.py --list                 the variants that drives.toml asks for
-    cells/template.py VARIANT OUT_FOLDER     OUT_FOLDER/cdl/VARIANT.cdl and OUT_FOLDER/verilog/VARIANT.v
-"""
+"""Fills a cell's hand-written CDL and Verilog with the values of one drive of drives.toml."""
 import argparse
 import re
 import string

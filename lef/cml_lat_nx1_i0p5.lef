@@ -14,7 +14,7 @@ MACRO cml_lat_nx1_i0p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.740 14.135 15.940 14.855 ;
+        RECT 13.340 11.615 13.540 12.335 ;
     END
   END D
   PIN D_N
@@ -22,7 +22,7 @@ MACRO cml_lat_nx1_i0p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.540 12.875 20.740 13.595 ;
+        RECT 20.540 12.445 20.740 13.165 ;
     END
   END D_N
   PIN CK
@@ -30,7 +30,7 @@ MACRO cml_lat_nx1_i0p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.340 9.085 13.540 9.805 ;
+        RECT 13.340 6.985 13.540 7.705 ;
     END
   END CK
   PIN CK_N
@@ -38,7 +38,7 @@ MACRO cml_lat_nx1_i0p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.020 7.825 9.220 8.545 ;
+        RECT 7.580 6.070 7.780 6.865 ;
     END
   END CK_N
   PIN Q
@@ -46,7 +46,7 @@ MACRO cml_lat_nx1_i0p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.620 20.280 6.820 21.145 ;
+        RECT 13.820 19.165 14.020 19.885 ;
     END
   END Q
   PIN Q_N
@@ -54,7 +54,7 @@ MACRO cml_lat_nx1_i0p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.100 19.595 7.300 20.315 ;
+        RECT 7.100 17.495 7.300 18.215 ;
     END
   END Q_N
   PIN VBT
@@ -71,7 +71,7 @@ MACRO cml_lat_nx1_i0p5
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 25.880 25.440 26.880 ;
+        RECT 0.000 25.380 25.440 26.880 ;
     END
   END GND
   PIN VEE
@@ -80,180 +80,184 @@ MACRO cml_lat_nx1_i0p5
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 25.440 1.000 ;
+        RECT 0.000 0.000 25.440 1.500 ;
     END
   END VEE
   OBS
       LAYER Metal1 ;
-        RECT 0.200 7.105 25.240 7.605 ;
-        RECT 0.200 22.140 25.240 22.640 ;
-        RECT 0.200 0.000 0.700 22.640 ;
-        RECT 24.740 0.000 25.240 22.640 ;
-        RECT 13.335 9.580 14.225 9.740 ;
-        RECT 8.135 7.900 9.225 8.060 ;
-        RECT 13.935 14.200 15.945 14.360 ;
+        RECT 0.200 5.350 25.240 5.850 ;
+        RECT 0.200 20.290 25.240 20.790 ;
+        RECT 0.200 0.000 0.700 20.790 ;
+        RECT 24.740 0.000 25.240 20.790 ;
+        RECT 2.870 25.080 3.830 26.130 ;
+        RECT 4.690 25.080 5.650 26.130 ;
+        RECT 13.335 7.480 14.225 7.640 ;
+        RECT 7.575 6.220 8.425 6.380 ;
+        RECT 13.335 11.680 14.225 11.840 ;
         RECT 19.735 12.940 20.745 13.100 ;
-        RECT 3.000 8.740 3.700 9.320 ;
-        RECT 14.600 15.460 21.295 16.040 ;
-        RECT 3.195 14.620 9.500 15.200 ;
-        RECT 6.370 8.740 15.495 9.320 ;
-        RECT 3.000 13.360 7.070 13.940 ;
-        RECT 2.335 15.880 6.385 16.040 ;
-        RECT 3.000 20.500 21.100 21.080 ;
-        RECT 7.535 14.200 8.425 14.360 ;
-        RECT 3.000 19.660 15.300 20.240 ;
-        RECT 14.025 18.860 15.875 19.100 ;
-        RECT 13.975 16.590 15.925 16.830 ;
-        RECT 14.600 17.065 15.300 18.620 ;
-        RECT 14.600 18.875 15.300 19.085 ;
-        RECT 13.975 16.565 14.185 16.855 ;
-        RECT 19.825 18.860 21.675 19.100 ;
-        RECT 19.775 16.590 21.725 16.830 ;
-        RECT 20.400 17.065 21.100 18.620 ;
-        RECT 20.400 18.875 21.100 19.085 ;
-        RECT 19.775 16.565 19.985 16.855 ;
-        RECT 2.425 18.860 4.275 19.100 ;
-        RECT 2.375 16.590 4.325 16.830 ;
-        RECT 3.000 17.065 3.700 18.620 ;
-        RECT 3.000 18.875 3.700 19.085 ;
-        RECT 2.375 16.565 2.585 16.855 ;
-        RECT 8.225 18.860 10.075 19.100 ;
-        RECT 8.175 16.590 10.125 16.830 ;
-        RECT 8.800 17.065 9.500 18.620 ;
-        RECT 8.800 18.875 9.500 19.085 ;
-        RECT 8.175 16.565 8.385 16.855 ;
-        RECT 14.025 12.455 15.875 12.695 ;
-        RECT 13.975 10.185 15.925 10.425 ;
-        RECT 14.600 10.660 15.300 12.215 ;
-        RECT 14.600 12.470 15.300 12.680 ;
-        RECT 13.975 10.160 14.185 10.450 ;
-        RECT 8.225 12.455 10.075 12.695 ;
-        RECT 8.175 10.185 10.125 10.425 ;
-        RECT 8.800 10.660 9.500 12.215 ;
-        RECT 8.800 12.470 9.500 12.680 ;
-        RECT 8.175 10.160 8.385 10.450 ;
-        RECT 2.425 12.455 4.275 12.695 ;
-        RECT 2.375 10.185 4.325 10.425 ;
-        RECT 3.000 10.660 3.700 12.215 ;
-        RECT 3.000 12.470 3.700 12.680 ;
-        RECT 2.375 10.160 2.585 10.450 ;
-        RECT 2.870 23.330 3.830 23.630 ;
-        RECT 3.000 23.375 3.700 23.585 ;
-        RECT 4.690 23.330 5.650 23.630 ;
-        RECT 4.820 23.375 5.520 23.585 ;
+        RECT 3.000 7.480 3.700 8.060 ;
+        RECT 14.600 13.780 21.295 14.360 ;
+        RECT 3.195 12.100 9.500 12.680 ;
+        RECT 4.930 6.640 15.495 7.220 ;
+        RECT 3.000 11.260 5.630 11.840 ;
+        RECT 1.775 13.360 2.625 13.520 ;
+        RECT 1.775 19.240 21.100 19.820 ;
+        RECT 7.535 12.940 8.425 13.100 ;
+        RECT 3.000 17.560 15.300 18.140 ;
+        RECT 14.025 17.010 15.875 17.250 ;
+        RECT 13.975 14.740 15.925 14.980 ;
+        RECT 14.600 15.215 15.300 16.770 ;
+        RECT 14.600 17.025 15.300 17.235 ;
+        RECT 13.975 14.715 14.185 15.005 ;
+        RECT 19.825 17.010 21.675 17.250 ;
+        RECT 19.775 14.740 21.725 14.980 ;
+        RECT 20.400 15.215 21.100 16.770 ;
+        RECT 20.400 17.025 21.100 17.235 ;
+        RECT 19.775 14.715 19.985 15.005 ;
+        RECT 2.425 17.010 4.275 17.250 ;
+        RECT 2.375 14.740 4.325 14.980 ;
+        RECT 3.000 15.215 3.700 16.770 ;
+        RECT 3.000 17.025 3.700 17.235 ;
+        RECT 2.375 14.715 2.585 15.005 ;
+        RECT 8.225 17.010 10.075 17.250 ;
+        RECT 8.175 14.740 10.125 14.980 ;
+        RECT 8.800 15.215 9.500 16.770 ;
+        RECT 8.800 17.025 9.500 17.235 ;
+        RECT 8.175 14.715 8.385 15.005 ;
+        RECT 14.025 10.800 15.875 11.040 ;
+        RECT 13.975 8.530 15.925 8.770 ;
+        RECT 14.600 9.005 15.300 10.560 ;
+        RECT 14.600 10.815 15.300 11.025 ;
+        RECT 13.975 8.505 14.185 8.795 ;
+        RECT 8.225 10.800 10.075 11.040 ;
+        RECT 8.175 8.530 10.125 8.770 ;
+        RECT 8.800 9.005 9.500 10.560 ;
+        RECT 8.800 10.815 9.500 11.025 ;
+        RECT 8.175 8.505 8.385 8.795 ;
+        RECT 2.425 10.800 4.275 11.040 ;
+        RECT 2.375 8.530 4.325 8.770 ;
+        RECT 3.000 9.005 3.700 10.560 ;
+        RECT 3.000 10.815 3.700 11.025 ;
+        RECT 2.375 8.505 2.585 8.795 ;
+        RECT 2.870 22.455 3.830 22.755 ;
+        RECT 2.870 25.080 3.830 25.380 ;
+        RECT 3.000 22.500 3.700 22.710 ;
+        RECT 4.690 22.455 5.650 22.755 ;
+        RECT 4.690 25.080 5.650 25.380 ;
+        RECT 4.820 22.500 5.520 22.710 ;
         RECT 2.870 4.360 3.830 4.660 ;
         RECT 3.000 4.405 3.700 4.615 ;
-        RECT 14.600 19.845 15.300 20.055 ;
-        RECT 13.975 14.135 14.185 14.425 ;
-        RECT 14.600 15.645 15.300 15.855 ;
-        RECT 20.400 20.685 21.100 20.895 ;
+        RECT 14.600 17.745 15.300 17.955 ;
+        RECT 13.975 11.615 14.185 11.905 ;
+        RECT 14.600 13.965 15.300 14.175 ;
+        RECT 20.400 19.425 21.100 19.635 ;
         RECT 19.775 12.875 19.985 13.165 ;
-        RECT 20.595 15.645 21.295 15.855 ;
-        RECT 3.000 19.845 3.700 20.055 ;
-        RECT 2.375 15.815 2.585 16.105 ;
-        RECT 3.195 14.805 3.895 15.015 ;
-        RECT 8.800 20.685 9.500 20.895 ;
-        RECT 8.175 14.135 8.385 14.425 ;
-        RECT 8.800 14.805 9.500 15.015 ;
-        RECT 13.975 9.515 14.185 9.805 ;
-        RECT 14.795 8.925 15.495 9.135 ;
-        RECT 8.175 7.835 8.385 8.125 ;
-        RECT 8.995 8.925 9.695 9.135 ;
-        RECT 3.000 13.545 3.700 13.755 ;
-        RECT 3.000 8.925 3.700 9.135 ;
-        RECT 3.000 20.685 3.700 20.895 ;
-        RECT 4.820 19.845 5.520 20.055 ;
-        RECT 6.370 8.925 7.070 9.135 ;
-        RECT 6.370 13.545 7.070 13.755 ;
-        RECT 6.135 15.815 6.345 16.105 ;
-        RECT 6.135 20.645 6.345 20.935 ;
-        RECT 7.575 14.135 7.785 14.425 ;
-        RECT 7.575 19.805 7.785 20.095 ;
-        RECT 15.735 14.135 15.945 14.425 ;
+        RECT 20.595 13.965 21.295 14.175 ;
+        RECT 3.000 17.745 3.700 17.955 ;
+        RECT 2.375 13.295 2.585 13.585 ;
+        RECT 3.195 12.285 3.895 12.495 ;
+        RECT 8.800 19.425 9.500 19.635 ;
+        RECT 8.175 12.875 8.385 13.165 ;
+        RECT 8.800 12.285 9.500 12.495 ;
+        RECT 13.975 7.415 14.185 7.705 ;
+        RECT 14.795 6.825 15.495 7.035 ;
+        RECT 8.175 6.155 8.385 6.445 ;
+        RECT 8.995 6.825 9.695 7.035 ;
+        RECT 3.000 11.445 3.700 11.655 ;
+        RECT 3.000 7.665 3.700 7.875 ;
+        RECT 3.000 19.425 3.700 19.635 ;
+        RECT 4.820 17.745 5.520 17.955 ;
+        RECT 4.930 6.825 5.630 7.035 ;
+        RECT 4.930 11.445 5.630 11.655 ;
+        RECT 1.815 13.295 2.025 13.585 ;
+        RECT 1.815 19.385 2.025 19.675 ;
+        RECT 7.575 12.875 7.785 13.165 ;
+        RECT 7.575 17.705 7.785 17.995 ;
+        RECT 13.335 11.615 13.545 11.905 ;
         RECT 20.535 12.875 20.745 13.165 ;
-        RECT 13.335 9.515 13.545 9.805 ;
-        RECT 9.015 7.835 9.225 8.125 ;
-        RECT 6.615 20.645 6.825 20.935 ;
-        RECT 7.095 19.805 7.305 20.095 ;
+        RECT 13.335 7.415 13.545 7.705 ;
+        RECT 7.575 6.155 7.785 6.445 ;
+        RECT 13.815 19.385 14.025 19.675 ;
+        RECT 7.095 17.705 7.305 17.995 ;
       LAYER Metal2 ;
-        RECT 14.600 18.880 15.300 20.095 ;
-        RECT 13.980 14.135 14.180 16.855 ;
-        RECT 14.420 15.605 15.875 17.265 ;
-        RECT 20.400 18.880 21.100 20.935 ;
-        RECT 19.780 12.875 19.980 16.855 ;
-        RECT 20.220 15.605 21.675 17.265 ;
-        RECT 3.000 18.880 3.700 20.095 ;
-        RECT 2.380 15.815 2.580 16.855 ;
-        RECT 2.820 14.765 4.275 17.265 ;
-        RECT 8.800 18.880 9.500 20.935 ;
-        RECT 8.180 14.135 8.380 16.855 ;
-        RECT 8.620 14.765 10.075 17.265 ;
-        RECT 14.600 12.475 15.300 15.895 ;
-        RECT 13.980 9.515 14.180 10.450 ;
-        RECT 14.420 8.885 15.875 10.860 ;
-        RECT 8.800 12.475 9.500 15.055 ;
-        RECT 8.180 7.835 8.380 10.450 ;
-        RECT 8.620 8.885 10.075 10.860 ;
-        RECT 3.000 12.475 3.700 13.795 ;
-        RECT 2.380 5.735 2.580 10.450 ;
-        RECT 2.820 8.885 4.275 10.860 ;
-        RECT 3.000 20.645 3.700 23.580 ;
-        RECT 4.820 19.805 5.520 23.580 ;
-        RECT 3.000 4.410 3.700 9.175 ;
-        RECT 6.370 8.885 7.070 13.795 ;
-        RECT 6.140 15.815 6.340 20.935 ;
-        RECT 7.580 14.135 7.780 20.095 ;
-        RECT 14.025 17.065 15.875 18.620 ;
-        RECT 14.600 18.880 15.300 19.080 ;
-        RECT 13.980 16.565 14.180 16.855 ;
-        RECT 19.825 17.065 21.675 18.620 ;
-        RECT 20.400 18.880 21.100 19.080 ;
-        RECT 19.780 16.565 19.980 16.855 ;
-        RECT 2.425 17.065 4.275 18.620 ;
-        RECT 3.000 18.880 3.700 19.080 ;
-        RECT 2.380 16.565 2.580 16.855 ;
-        RECT 8.225 17.065 10.075 18.620 ;
-        RECT 8.800 18.880 9.500 19.080 ;
-        RECT 8.180 16.565 8.380 16.855 ;
-        RECT 14.025 10.660 15.875 12.215 ;
-        RECT 14.600 12.475 15.300 12.675 ;
-        RECT 13.980 10.160 14.180 10.450 ;
-        RECT 8.225 10.660 10.075 12.215 ;
-        RECT 8.800 12.475 9.500 12.675 ;
-        RECT 8.180 10.160 8.380 10.450 ;
-        RECT 2.425 10.660 4.275 12.215 ;
-        RECT 3.000 12.475 3.700 12.675 ;
-        RECT 2.380 10.160 2.580 10.450 ;
+        RECT 14.600 17.030 15.300 17.995 ;
+        RECT 13.980 11.615 14.180 15.005 ;
+        RECT 14.420 13.925 15.875 15.415 ;
+        RECT 20.400 17.030 21.100 19.675 ;
+        RECT 19.780 12.875 19.980 15.005 ;
+        RECT 20.220 13.925 21.675 15.415 ;
+        RECT 3.000 17.030 3.700 17.995 ;
+        RECT 2.380 13.295 2.580 15.005 ;
+        RECT 2.820 12.245 4.275 15.415 ;
+        RECT 8.800 17.030 9.500 19.675 ;
+        RECT 8.180 12.875 8.380 15.005 ;
+        RECT 8.620 12.245 10.075 15.415 ;
+        RECT 14.600 10.820 15.300 14.215 ;
+        RECT 13.980 7.415 14.180 8.795 ;
+        RECT 14.420 6.785 15.875 9.205 ;
+        RECT 8.800 10.820 9.500 12.535 ;
+        RECT 8.180 6.155 8.380 8.795 ;
+        RECT 8.620 6.785 10.075 9.205 ;
+        RECT 3.000 10.820 3.700 11.695 ;
+        RECT 2.380 5.735 2.580 8.795 ;
+        RECT 2.820 7.625 4.275 9.205 ;
+        RECT 3.000 19.385 3.700 22.705 ;
+        RECT 4.820 17.705 5.520 22.705 ;
+        RECT 3.000 4.410 3.700 7.915 ;
+        RECT 4.930 6.785 5.630 11.695 ;
+        RECT 1.820 13.295 2.020 19.675 ;
+        RECT 7.580 12.875 7.780 17.995 ;
+        RECT 14.025 15.215 15.875 16.770 ;
+        RECT 14.600 17.030 15.300 17.230 ;
+        RECT 13.980 14.715 14.180 15.005 ;
+        RECT 19.825 15.215 21.675 16.770 ;
+        RECT 20.400 17.030 21.100 17.230 ;
+        RECT 19.780 14.715 19.980 15.005 ;
+        RECT 2.425 15.215 4.275 16.770 ;
+        RECT 3.000 17.030 3.700 17.230 ;
+        RECT 2.380 14.715 2.580 15.005 ;
+        RECT 8.225 15.215 10.075 16.770 ;
+        RECT 8.800 17.030 9.500 17.230 ;
+        RECT 8.180 14.715 8.380 15.005 ;
+        RECT 14.025 9.005 15.875 10.560 ;
+        RECT 14.600 10.820 15.300 11.020 ;
+        RECT 13.980 8.505 14.180 8.795 ;
+        RECT 8.225 9.005 10.075 10.560 ;
+        RECT 8.800 10.820 9.500 11.020 ;
+        RECT 8.180 8.505 8.380 8.795 ;
+        RECT 2.425 9.005 4.275 10.560 ;
+        RECT 3.000 10.820 3.700 11.020 ;
+        RECT 2.380 8.505 2.580 8.795 ;
         RECT 2.380 5.735 2.580 6.025 ;
-        RECT 3.000 23.380 3.700 23.580 ;
-        RECT 4.820 23.380 5.520 23.580 ;
+        RECT 3.000 22.505 3.700 22.705 ;
+        RECT 4.820 22.505 5.520 22.705 ;
         RECT 3.000 4.410 3.700 4.610 ;
-        RECT 14.600 19.850 15.300 20.050 ;
-        RECT 13.980 14.135 14.180 14.425 ;
-        RECT 14.600 15.650 15.300 15.850 ;
-        RECT 20.400 20.690 21.100 20.890 ;
+        RECT 14.600 17.750 15.300 17.950 ;
+        RECT 13.980 11.615 14.180 11.905 ;
+        RECT 14.600 13.970 15.300 14.170 ;
+        RECT 20.400 19.430 21.100 19.630 ;
         RECT 19.780 12.875 19.980 13.165 ;
-        RECT 20.595 15.650 21.295 15.850 ;
-        RECT 3.000 19.850 3.700 20.050 ;
-        RECT 2.380 15.815 2.580 16.105 ;
-        RECT 3.195 14.810 3.895 15.010 ;
-        RECT 8.800 20.690 9.500 20.890 ;
-        RECT 8.180 14.135 8.380 14.425 ;
-        RECT 8.800 14.810 9.500 15.010 ;
-        RECT 13.980 9.515 14.180 9.805 ;
-        RECT 14.795 8.930 15.495 9.130 ;
-        RECT 8.180 7.835 8.380 8.125 ;
-        RECT 8.995 8.930 9.695 9.130 ;
-        RECT 3.000 13.550 3.700 13.750 ;
-        RECT 3.000 8.930 3.700 9.130 ;
-        RECT 3.000 20.690 3.700 20.890 ;
-        RECT 4.820 19.850 5.520 20.050 ;
-        RECT 6.370 8.930 7.070 9.130 ;
-        RECT 6.370 13.550 7.070 13.750 ;
-        RECT 6.140 15.815 6.340 16.105 ;
-        RECT 6.140 20.645 6.340 20.935 ;
-        RECT 7.580 14.135 7.780 14.425 ;
-        RECT 7.580 19.805 7.780 20.095 ;
+        RECT 20.595 13.970 21.295 14.170 ;
+        RECT 3.000 17.750 3.700 17.950 ;
+        RECT 2.380 13.295 2.580 13.585 ;
+        RECT 3.195 12.290 3.895 12.490 ;
+        RECT 8.800 19.430 9.500 19.630 ;
+        RECT 8.180 12.875 8.380 13.165 ;
+        RECT 8.800 12.290 9.500 12.490 ;
+        RECT 13.980 7.415 14.180 7.705 ;
+        RECT 14.795 6.830 15.495 7.030 ;
+        RECT 8.180 6.155 8.380 6.445 ;
+        RECT 8.995 6.830 9.695 7.030 ;
+        RECT 3.000 11.450 3.700 11.650 ;
+        RECT 3.000 7.670 3.700 7.870 ;
+        RECT 3.000 19.430 3.700 19.630 ;
+        RECT 4.820 17.750 5.520 17.950 ;
+        RECT 4.930 6.830 5.630 7.030 ;
+        RECT 4.930 11.450 5.630 11.650 ;
+        RECT 1.820 13.295 2.020 13.585 ;
+        RECT 1.820 19.385 2.020 19.675 ;
+        RECT 7.580 12.875 7.780 13.165 ;
+        RECT 7.580 17.705 7.780 17.995 ;
       LAYER Metal3 ;
         RECT 2.380 5.735 2.580 6.025 ;
   END

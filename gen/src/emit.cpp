@@ -128,7 +128,8 @@ void write_rule_report(const Plan& plan, const Rules& rules, const std::string& 
     auto out = open(path);
     out << "# rule rows against the layout of " << plan.cell << ", written by gleam-gen\n";
     out << "# binding: the layout sits at the value somewhere; slack: the least margin the grid leaves\n";
-    out << "# margin in um, um2 for areas, mA for currents\n";
+    out << "# margin in um, um2 for areas, mA for currents; rails as if all of the tile's current ran to one edge\n";
+    out << "# not in this report: the PCells' own metal and contacts, rail currents as a block straps them\n";
     out << "# rule        value      margin     state       places  stage\n";
     for (auto& rule : rules.rows()) {
         std::ostringstream line;

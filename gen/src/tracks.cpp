@@ -620,6 +620,8 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         if (width <= 300) fixed("IMAXM2", micro(rules.value("IMAXM2") - p.amps));
         else fixed("JMAXM2", micro(rules.value("JMAXM2") * to_um(width) - p.amps));
     }
+    // a rail may carry the tile's whole supply current to one tile edge
+    for (auto rail : {"GND", "VEE"}) fixed("JMAXM1", micro(rules.value("JMAXM1") * to_um(g.rail) - current(rail)));
     fixed("ICMAX", micro(rules.value("ICMAX") - itail / g.nx));
     for (auto& r : placement.resistors) fixed("IMRPPD", micro(rules.value("IMRPPD") * to_um(r.w) - itail));
     plan.uses = uses;

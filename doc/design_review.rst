@@ -1,10 +1,11 @@
 Design review
 =============
 
-Each finding of the design review of the architecture (round 1, R1 to R13) and each case
-of the second plan review that held for the plan (C1 to C5) has a row here: the failing
-case, how severe it is, the fix or the reason for none, and the test or run that covers
-it. "Not built yet" marks a row whose covering test is still in ``signoff/pending``.
+Each finding of the design review of the architecture (round 1, R1 to R13), each case
+of the second plan review that held for the plan (C1 to C5), and each finding of the
+review of the plan changes made with the first cell (V1 to V10) has a row here: the
+failing case, how severe it is, the fix or the reason for none, and the test or run that
+covers it. "Not built yet" marks a row whose covering test is still in ``signoff/pending``.
 Severity is high where a cell would fail its specification or sign-off silently, medium
 where a check or budget would be wrong, low where only a report would be.
 
@@ -137,12 +138,14 @@ where a check or budget would be wrong, low where only a report would be.
      - Not built yet: ``library:case:dup_pair_distance``.
    * - C4
      - Swing, delay and toggle rows had no stated output load. Schematic run
-       ``benches/review/output_load.sp`` (``make review``, 2026-12-19; typical, transparent, 6 Gbit/s): the 0.5 mA
-       cell swings 0.298, 0.289, 0.274 and 0.244 V into 0, 50, 70 and 100 fF; the
-       1.5 mA cell stays at 0.298 V.
+       ``benches/review/output_load.sp`` (``make review``, 2026-12-19; typical,
+       transparent, 6 Gbit/s): the 0.5 mA cell swings 0.298, 0.289, 0.274 and 0.244 V
+       into 0, 50, 70 and 100 fF; the 1.5 mA cell stays at 0.298 V.
      - High
-     - Benches load Q and Q_N with one cml_dff_dup input plus 50 fF of route at every
-       drive, and the datasheet states that as the largest load.
+     - Benches load Q and Q_N with one cml_dff_dup input plus a stated route capacitance
+       per drive, and the datasheet states that as the largest load. The value for each
+       drive comes from the extracted swing bench at ss and ff (V2): the schematic run
+       leaves the 0.5 mA cell only 7 to 15 mV above 0.27 V with 50 fF of route.
      - Not built yet: ``library:case:output_load``.
    * - C5
      - The VEE rail drop along a row shifts tail currents and no row measures it.
@@ -151,3 +154,77 @@ where a check or budget would be wrong, low where only a report would be.
        out of its edge bands, so a block can drop vias onto both rails at every tile
        boundary. A demonstrator swing row at the cell farthest from cml_bias.
      - Not built yet: ``library:case:vee_drop``.
+   * - V1
+     - The first fixture held the tail current at 0.5 mA, so the swing moved one for one
+       with the rppd corner: 0.33 V at +10 % sheet resistance, 0.27 V at -10 %, and the
+       headroom rows would describe another bias than cml_bias.
+     - High
+     - The fixture now sets its reference current to 0.30 V across a replica of the
+       0.5 mA load, mirrored ideally into the replica npn13G2 and RE, so the swing holds
+       over the resistor corners as cml_bias's will.
+     - The logic check of both variants at tt, ss and ff runs on this fixture. The fixture
+       stays in ``signoff/pending`` until cml_bias replaces it.
+   * - V2
+     - The 0.5 mA drive has 7 to 15 mV of swing left at 6 Gbit/s with 50 fF of route and a
+       cml_dff_dup input, before the extracted output net is counted.
+     - High
+     - The largest load is stated per drive from extracted runs, see C4.
+     - Not built yet: ``library:case:output_load``.
+   * - V3
+     - Metal1 rails 1.0 um wide carry 1.0 mA, and a 1.5 mA tile sends up to its whole
+       supply current to one tile edge.
+     - High
+     - Rails widened to 1.5 um, the same in every tile; the rule report states the rail
+       margin against JMAXM1 with the tile's whole current to one edge (0 mA of margin at
+       1.5 mA). Tiles with several tails need straps, see C5.
+     - ``build/plan/VARIANT.rules.txt`` (JMAXM1 row) and ``test_no_rule_row_violated`` in
+       ``tests/test_generator.py``. Not built yet: ``library:case:vee_drop``.
+   * - V4
+     - At 1.5 mA the collector bar needs all four of its Via1, and the kit PCells' contacts
+       carry the full tail current with no row to check them.
+     - Medium
+     - gleam-gen refuses, with exit 2, a drive whose collector bar or resistor head cannot
+       hold the vias its current needs, and reports the least via margin (0.1 mA at
+       1.5 mA). The PCells' own contacts are the kit's and are not checked; the rule
+       report says so.
+     - ``build/plan/VARIANT.rules.txt`` (JMAXVIA1 row).
+   * - V5
+     - The current-density rows are the kit's values for 11 years at 105 C; at 125 C the
+       allowed current is roughly halved.
+     - Medium
+     - None yet: derating needs the mission's temperature profile and lifetime.
+     - Not built yet: ``library:limit:em_derating``.
+   * - V6
+     - A corner parameter for Vbe sets L2 at every temperature of the headroom rows, up to
+       0.14 V off at the other temperature.
+     - Medium
+     - Headroom benches drive CK and CK_N through an npn13G2 emitter follower, so L2
+       follows the row's temperature and current.
+     - Not built yet: ``library:spec:vce_max``, ``library:spec:vbc_max``.
+   * - V7
+     - One unbuffered 0.5 mA reference loses 60 to 100 uA to the bases of about 20 tails at
+       1.5 mA, and VBT drops by 60 to 100 mV.
+     - Medium
+     - cml_bias gets a base-current helper or buffer and a stated fanout.
+     - Not built yet: ``library:cell:cml_bias``.
+   * - V8
+     - Abutment is not checked; the edge bands hold ring pSD whose gap at a junction must
+       be zero or at least pSD.b.
+     - Medium
+     - The ring's pSD reaches the tile edge, so abutted rings merge. A probe run on
+       2026-12-19 (kit DRC, main and extra rules, not a committed check) on an array of
+       both variants side by side, as drawn and flipped, with a row flipped below it
+       sharing VEE, gave no marker.
+     - Not built yet: the abutment array cell (``library:cell:abutment_array``).
+   * - V9
+     - GND is ngspice's ground inside every subcircuit, so a bench cannot put rail
+       impedance between the supply and a cell's GND pin.
+     - Low
+     - The sign-off biases GND at 0 V; benches model rail impedance on VEE only.
+     - README, Layout section, for the bias.
+   * - V10
+     - The rule report covers only the generator's own wires.
+     - Low
+     - Margins are printed as numbers, in um, um2 and mA, and the report states what it
+       leaves out.
+     - ``test_rule_report_states_every_row`` in ``tests/test_generator.py``.

@@ -50,7 +50,7 @@ from that drive's own Vbe, so every drive takes its tail current from the same V
 | LEF | lef/, written by gleam-gen; signoff holds it equal to the rebuilt one |
 
 The tile is 64 Metal1 tracks (26.88 um) high and a whole number of 0.48 um Metal2 tracks
-wide. GND and VEE run on Metal1 along the top and bottom edges. The HBTs sit in two rows
+wide. GND and VEE run on 1.5 um of Metal1 along the top and bottom edges. The HBTs sit in two rows
 inside a contacted ptap1 ring on VEE; loads lie between the ring and GND, the tail
 resistor between the ring and VEE. Signal pins are Metal2 pieces on 0.48 um columns
 across two free Metal3 tracks. `build/plan/VARIANT.rules.txt` lists for each rule row how

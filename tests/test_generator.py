@@ -61,6 +61,20 @@ def test_missing_rule_table(gen, tmp_path):
     assert not any(path.exists() for path in outputs)
 
 
+def test_garbled_pcell_table(gen, tmp_path):
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--pcells", CASES / "pcells_garbled.pcells")
+    assert result.returncode == 2
+    assert "cannot read: npn13G2 1 trans TRANS -2.450 -2.430 2.45O 2.880" in result.stderr
+    assert not any(path.exists() for path in outputs)
+
+
+def test_missing_pcell_table(gen, tmp_path):
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--pcells", tmp_path / "none.pcells")
+    assert result.returncode == 2
+    assert "missing PCell table" in result.stderr
+    assert not any(path.exists() for path in outputs)
+
+
 @pytest.mark.parametrize("case, rule", [
     ("rules_tight_npnG2_d1.rules", "npnG2.d1"),
     ("rules_tight_M1_b.rules", "M1.b"),

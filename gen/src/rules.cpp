@@ -47,6 +47,14 @@ bool parse_number(const std::string& text, double& value) {
     return true;
 }
 
+std::vector<std::string> split_fields(const std::string& body) {
+    std::istringstream fields(body);
+    std::vector<std::string> parts;
+    std::string part;
+    while (fields >> part) parts.push_back(part);
+    return parts;
+}
+
 // The subset of TOML that drives.toml uses: tables, arrays of tables,
 // numbers, strings and one-line arrays of strings.
 struct TomlValue {
@@ -209,10 +217,7 @@ Rules Rules::read(const std::string& path) {
         ++number;
         std::string body = trim(strip_comment(line));
         if (body.empty()) continue;
-        std::istringstream fields(body);
-        std::vector<std::string> parts;
-        std::string part;
-        while (fields >> part) parts.push_back(part);
+        auto parts = split_fields(body);
         auto garbled = [&](const std::string& why) {
             return InputError(path + ":" + std::to_string(number) + ": " + why + ": " + body);
         };
@@ -249,7 +254,7 @@ const Rule& Rules::get(const std::string& name) const {
 
 Pcells Pcells::read(const std::string& path) {
     std::ifstream in(path);
-    if (!in) throw InputError(path + ": missing PCell table (make rules/sg13g2.pcells)");
+    if (!in) throw InputError(path + ": missing PCell table (make pcells)");
     Pcells cells;
     std::string line;
     int number = 0;
@@ -257,23 +262,20 @@ Pcells Pcells::read(const std::string& path) {
         ++number;
         std::string body = trim(strip_comment(line));
         if (body.empty()) continue;
-        std::istringstream fields(body);
-        std::vector<std::string> parts;
-        std::string part;
-        while (fields >> part) parts.push_back(part);
-        auto where = path + ":" + std::to_string(number) + ": ";
-        try {
-            if (parts.size() == 8) {
-                HbtShape shape{parts[2], parts[3], {to_nm(std::stod(parts[4])), to_nm(std::stod(parts[5])),
-                                                    to_nm(std::stod(parts[6])), to_nm(std::stod(parts[7]))}};
-                cells.hbt_[std::stoi(parts[1])].push_back(shape);
-            } else if (parts.size() == 5 && parts[1] == "-" && parts[3] == "-") {
-                cells.constants_[parts[0] + "." + parts[2]] = to_nm(std::stod(parts[4]));
-            } else {
-                throw InputError(where + "cannot read: " + body);
-            }
-        } catch (const std::invalid_argument&) {
-            throw InputError(where + "cannot read: " + body);
+        auto parts = split_fields(body);
+        auto bad = InputError(path + ":" + std::to_string(number) + ": cannot read: " + body);
+        auto number_at = [&](size_t i) {
+            double value;
+            if (!parse_number(parts[i], value)) throw bad;
+            return value;
+        };
+        if (parts.size() == 8) {
+            cells.hbt_[static_cast<int>(number_at(1))].push_back(
+                {parts[2], parts[3], {to_nm(number_at(4)), to_nm(number_at(5)), to_nm(number_at(6)), to_nm(number_at(7))}});
+        } else if (parts.size() == 5 && parts[1] == "-" && parts[3] == "-") {
+            cells.constants_[parts[0] + "." + parts[2]] = to_nm(number_at(4));
+        } else {
+            throw bad;
         }
     }
     return cells;

@@ -61,4 +61,6 @@ signoff check times are the ``seconds`` of each check in that run's
      -
 
 A whole ``.ci/run`` (Debian packages, ``make test``, the pending list) in a clean clone of
-commit ``0e0b764`` with an empty HOME took 158 s on the same machine.
+commit ``6cd3d51`` with an empty HOME took 159 s on the same machine, 32 pytest cases
+included; the budget leaves about 57 minutes for the benches, the study rows and the
+demonstrator still to come.

@@ -10,6 +10,12 @@ def generate(gen, tmp_path, variant, *options):
     return result, outputs
 
 
+def refused(result, outputs, message, code=2):
+    assert result.returncode == code, result.stderr
+    assert message in result.stderr
+    assert not any(path.exists() for path in outputs)
+
+
 @pytest.mark.parametrize("variant", variants())
 def test_variants_generate(gen, tmp_path, variant):
     result, outputs = generate(gen, tmp_path, variant)
@@ -25,22 +31,17 @@ def test_variants_generate(gen, tmp_path, variant):
 ])
 def test_bad_drive(gen, tmp_path, case, variant, message):
     result, outputs = generate(gen, tmp_path, variant, "--drives", CASES / case)
-    assert result.returncode == 2
-    assert message in result.stderr
-    assert not any(path.exists() for path in outputs)
+    refused(result, outputs, message)
 
 
 def test_unknown_cell(gen, tmp_path):
     result, outputs = generate(gen, tmp_path, "cml_foo_nx1_i0p5")
-    assert result.returncode == 2
-    assert "unknown cell cml_foo" in result.stderr
-    assert not any(path.exists() for path in outputs)
+    refused(result, outputs, "unknown cell cml_foo")
 
 
 def test_unnamed_variant(gen, tmp_path):
-    result, _ = generate(gen, tmp_path, "cml_lat")
-    assert result.returncode == 2
-    assert "is not named" in result.stderr
+    result, outputs = generate(gen, tmp_path, "cml_lat")
+    refused(result, outputs, "is not named")
 
 
 @pytest.mark.parametrize("case, line", [
@@ -49,30 +50,22 @@ def test_unnamed_variant(gen, tmp_path):
 ])
 def test_garbled_rule_row(gen, tmp_path, case, line):
     result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--rules", CASES / case)
-    assert result.returncode == 2
-    assert line in result.stderr
-    assert not any(path.exists() for path in outputs)
+    refused(result, outputs, line)
 
 
 def test_missing_rule_table(gen, tmp_path):
     result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--rules", tmp_path / "none.rules")
-    assert result.returncode == 2
-    assert "missing rule table" in result.stderr
-    assert not any(path.exists() for path in outputs)
+    refused(result, outputs, "missing rule table")
 
 
 def test_garbled_pcell_table(gen, tmp_path):
     result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--pcells", CASES / "pcells_garbled.pcells")
-    assert result.returncode == 2
-    assert "cannot read: npn13G2 1 trans TRANS -2.450 -2.430 2.45O 2.880" in result.stderr
-    assert not any(path.exists() for path in outputs)
+    refused(result, outputs, "cannot read: npn13G2 1 trans TRANS -2.450 -2.430 2.45O 2.880")
 
 
 def test_missing_pcell_table(gen, tmp_path):
     result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--pcells", tmp_path / "none.pcells")
-    assert result.returncode == 2
-    assert "missing PCell table" in result.stderr
-    assert not any(path.exists() for path in outputs)
+    refused(result, outputs, "missing PCell table")
 
 
 @pytest.mark.parametrize("case, rule", [
@@ -81,9 +74,7 @@ def test_missing_pcell_table(gen, tmp_path):
 ])
 def test_tightened_rule_is_unsat(gen, tmp_path, case, rule):
     result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--rules", CASES / case)
-    assert result.returncode == 3
-    assert f"unsat: {rule}" in result.stderr.splitlines()
-    assert not any(path.exists() for path in outputs)
+    refused(result, outputs, f"unsat: {rule}\n", code=3)
 
 
 def rows(path):

@@ -44,6 +44,7 @@ struct Rule {
     std::string name, layer, kind, section;
     double value = 0;
     int line = 0;
+    bool is_length() const { return kind == "space" || kind == "width" || kind == "enclosure" || kind == "endcap"; }
 };
 
 class Rules {

@@ -135,7 +135,7 @@ void write_rule_report(const Plan& plan, const Rules& rules, const std::string& 
         std::ostringstream line;
         line << std::left << std::setw(12) << rule.name << " " << std::setw(10) << rule.value << " ";
         auto found = plan.uses.find(rule.name);
-        bool length = rule.kind == "space" || rule.kind == "width" || rule.kind == "enclosure" || rule.kind == "endcap";
+        bool length = rule.is_length();
         bool area = rule.kind == "area";
         bool current = rule.kind == "current" || rule.kind == "density";
         if (found == plan.uses.end() || found->second.places == 0) {

@@ -55,6 +55,20 @@ std::vector<std::string> split_fields(const std::string& body) {
     return parts;
 }
 
+// each row of a whitespace table, comments and blank lines left out
+template <typename Row>
+void read_rows(const std::string& path, const std::string& missing, Row row) {
+    std::ifstream in(path);
+    if (!in) throw InputError(path + ": " + missing);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::string body = trim(strip_comment(line));
+        if (!body.empty()) row(number, body, split_fields(body));
+    }
+}
+
 // The subset of TOML that drives.toml uses: tables, arrays of tables,
 // numbers, strings and one-line arrays of strings.
 struct TomlValue {
@@ -205,19 +219,11 @@ const Drive& Library::drive(const std::string& name) const {
 }
 
 Rules Rules::read(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw InputError(path + ": missing rule table");
     Rules rules;
     static const std::regex name(R"([A-Za-z][A-Za-z0-9]*(\.[A-Za-z0-9]+)*)");
     static const std::regex section(R"((LR|PS)[0-9]+(\.[0-9]+)*)");
     static const std::vector<std::string> kinds = {"grid", "space", "width", "enclosure", "endcap", "area", "current", "density"};
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        std::string body = trim(strip_comment(line));
-        if (body.empty()) continue;
-        auto parts = split_fields(body);
+    read_rows(path, "missing rule table", [&](int number, const std::string& body, const std::vector<std::string>& parts) {
         auto garbled = [&](const std::string& why) {
             return InputError(path + ":" + std::to_string(number) + ": " + why + ": " + body);
         };
@@ -235,12 +241,11 @@ Rules Rules::read(const std::string& path) {
         if (rules.index_.count(rule.name)) throw garbled("rule given twice");
         rules.index_[rule.name] = rules.rows_.size();
         rules.rows_.push_back(rule);
-    }
+    });
     if (rules.rows_.empty()) throw InputError(path + ": empty rule table");
     Nm grid = to_nm(rules.value("grid"));
     for (auto& rule : rules.rows_) {
-        bool length = rule.kind == "space" || rule.kind == "width" || rule.kind == "enclosure" || rule.kind == "endcap";
-        if (length && to_nm(rule.value) % grid != 0)
+        if (rule.is_length() && to_nm(rule.value) % grid != 0)
             throw InputError(path + ":" + std::to_string(rule.line) + ": " + rule.name + " is off the grid");
     }
     return rules;
@@ -253,16 +258,9 @@ const Rule& Rules::get(const std::string& name) const {
 }
 
 Pcells Pcells::read(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw InputError(path + ": missing PCell table (make pcells)");
     Pcells cells;
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        std::string body = trim(strip_comment(line));
-        if (body.empty()) continue;
-        auto parts = split_fields(body);
+    read_rows(path, "missing PCell table (make pcells)",
+              [&](int number, const std::string& body, const std::vector<std::string>& parts) {
         auto bad = InputError(path + ":" + std::to_string(number) + ": cannot read: " + body);
         auto number_at = [&](size_t i) {
             double value;
@@ -277,7 +275,7 @@ Pcells Pcells::read(const std::string& path) {
         } else {
             throw bad;
         }
-    }
+    });
     return cells;
 }
 

@@ -14,9 +14,9 @@ PLANS := $(VARIANTS:%=build/plan/%.json)
 GDS := $(VARIANTS:%=build/gds/%.gds)
 CDL := $(VARIANTS:%=build/cdl/%.cdl)
 VERILOG := $(VARIANTS:%=build/verilog/%.v)
-GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp) gen/CMakeLists.txt
+GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen views table test pytest signoff pcells lef review clean
+.PHONY: all venv gen views table test pytest signoff pcells lef review abutment-probe pitch-probe clean
 .DELETE_ON_ERROR:
 
 all: views table
@@ -39,9 +39,11 @@ build/plan/%.json build/lef/%.lef: $(GEN) drives.toml rules/sg13g2.rules rules/s
 	@mkdir -p build/plan build/lef
 	$(GEN) --out build $*
 
+# the kit's PCell library writes a fixed-name file into the temp folder, so
+# drawings that run side by side each get their own
 build/gds/%.gds: build/plan/%.json draw/draw_cell.py
-	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r draw/draw_cell.py -rd plan=$< -rd out=$@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r draw/draw_cell.py -rd plan=$< -rd out=$@
 
 build/cdl/%.cdl build/verilog/%.v: cells/template.py drives.toml $(wildcard cells/*.cdl.in verilog/*.v)
 	$(PYTHON) cells/template.py $* build
@@ -63,9 +65,17 @@ pcells:
 review: $(CDL)
 	@mkdir -p build/review
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
-	cd build/review && for deck in mixed_bias output_load; do \
+	cd build/review && for deck in mixed_bias output_load fanout vee_drop; do \
 	  PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/review/$$deck.sp > $$deck.log 2>&1 || exit 1; \
-	  grep -E "^(temp|cl) " $$deck.log; done
+	  grep -E "^(temp|cl|rail) " $$deck.log; done
+
+# the kit's DRC on every tile beside itself and the others, and on two HBTs at
+# a range of pitches; probes of the template, not part of the tests
+abutment-probe: $(GDS)
+	bash tests/abut_probe.sh $^
+
+pitch-probe:
+	bash tests/pitch_probe.sh
 
 pytest: views
 	$(VPY) -m pytest -q tests

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Prints the variants that gleam-gen has planned, with their size."""
 import json
 import sys
 

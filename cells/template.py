@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Fills a cell's hand-written CDL and Verilog with the values of one drive of drives.toml."""
 import argparse
 import re
 import string

@@ -2,10 +2,13 @@ Design review
 =============
 
 Each finding of the design review of the architecture (round 1, R1 to R13), each case
-of the second plan review that held for the plan (C1 to C5), and each finding of the
-review of the plan changes made with the first cell (V1 to V10) has a row here: the
-failing case, how severe it is, the fix or the reason for none, and the test or run that
-covers it. "Not built yet" marks a row whose covering test is still in ``signoff/pending``.
+of the second plan review that held for the plan (C1 to C5), each finding of the review
+of the plan changes made with the first cell (V1 to V10) and each repair from the review
+of the first cell (F1 to F11) has a row here. A row gives the failing case, how severe it
+is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
+marks a row whose covering test is still in ``signoff/pending``. Runs named
+``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
+the kit's typical models and VEE at -3.3 V.
 Severity is high where a cell would fail its specification or sign-off silently, medium
 where a check or budget would be wrong, low where only a report would be.
 
@@ -38,26 +41,26 @@ where a check or budget would be wrong, low where only a report would be.
        would pass LVS.
      - High
      - Circuit C stated with net names (P1 on X, X_N; P2 on Y, Y_N; S1 bases on X, X_N,
-       collectors on Y, Y_N; S2 the reverse), checked against the study's section IV.B.
+       collectors on Y, Y_N; S2 the reverse), as the study's section IV.B describes it.
      - Not built yet: LVS of cml_lat_dup and the fault ``dup_bases_own``
        (``library:cell:cml_lat_dup``, ``library:fault:dup_bases_own``).
    * - R4
      - A rule value moved just past its limit is absorbed by the track grid and the run
        passes silently.
      - High
-     - Widths, enclosures and spacings come from the rule table; gleam-gen writes a
-       report of each row, binding or with its grid slack; a test moves binding rows.
+     - Widths, enclosures and spacings come from the rule table. gleam-gen reports each
+       row as binding or with the slack the grid leaves, and a test moves binding rows.
      - ``build/plan/VARIANT.rules.txt`` and ``test_rule_report_states_every_row`` in
        ``tests/test_generator.py``. Not built yet: ``tests/test_rules.py`` and the fault
        ``rule_loosened`` (``library:use:rule_sweep``, ``library:fault:rule_loosened``).
    * - R5
-     - An unsat run leaves no GDS, which signoff counts as a crash, not a catch; a fault
-       entry names one check.
+     - An unsat run leaves no GDS, which signoff counts as a crash, not a catch, and a
+       fault entry names one check.
      - Medium
-     - One catcher per fault; the unsat case is a command fault that prints
+     - One catcher per fault. The unsat case is a command fault that prints
        ``unsat: RULE``.
      - The faults check of ``signoff run signoff/gleam.toml``: ``unsat_rule`` (command,
-       prints ``unsat: npnG2.d1``) and ``lost_spacing`` (fails drc).
+       prints ``unsat: npnG2.d1``) and ``lost_spacing`` (fails drc, see F5).
    * - R6
      - Bisection prints its bracket end as Qcrit, and linear steps resolve 0.49 fC
        against a Qcrit near 7 fC.
@@ -111,7 +114,7 @@ where a check or budget would be wrong, low where only a report would be.
    * - C1
      - Cells of different drives on one VBT miss their swing: with one V_RE of 0.5 V for
        every drive, a 1.5 mA cell on a 0.5 mA reference bias draws too little current.
-       Schematic run ``benches/review/mixed_bias.sp`` (``make review``, 2026-12-19; typical, VEE -3.3 V): 1.348 mA and
+       Schematic run ``benches/review/mixed_bias.sp`` (``make review``): 1.348 mA and
        0.268 V at 27 C, 1.329 mA and 0.263 V at 125 C.
      - High
      - One reference bias, 0.5 mA, for every variant; each drive's RE is sized from its
@@ -138,26 +141,32 @@ where a check or budget would be wrong, low where only a report would be.
      - Not built yet: ``library:case:dup_pair_distance``.
    * - C4
      - Swing, delay and toggle rows had no stated output load. Schematic run
-       ``benches/review/output_load.sp`` (``make review``, 2026-12-19; typical,
-       transparent, 6 Gbit/s): the 0.5 mA cell swings 0.298, 0.289, 0.274 and 0.244 V
-       into 0, 50, 70 and 100 fF; the 1.5 mA cell stays at 0.298 V.
+       ``benches/review/output_load.sp`` (``make review``, transparent latch, 6 Gbit/s):
+       the 0.5 mA cell swings 0.298, 0.289, 0.274 and 0.244 V into 0, 50, 70 and
+       100 fF, and the 1.5 mA cell stays at 0.298 V.
      - High
      - Benches load Q and Q_N with one cml_dff_dup input plus a stated route capacitance
        per drive, and the datasheet states that as the largest load. The value for each
-       drive comes from the extracted swing bench at ss and ff (V2): the schematic run
-       leaves the 0.5 mA cell only 7 to 15 mV above 0.27 V with 50 fF of route.
+       drive comes from the extracted swing bench at ss and ff (V2). The schematic run
+       leaves the 0.5 mA cell 19 mV above 0.27 V with 50 fF and 4 mV with 70 fF.
      - Not built yet: ``library:case:output_load``.
    * - C5
      - The VEE rail drop along a row shifts tail currents and no row measures it.
-     - Medium
-     - A VEE drop budget, rails strapped to upper metal; the tile keeps Metal2 and Metal3
-       out of its edge bands, so a block can drop vias onto both rails at every tile
-       boundary. A demonstrator swing row at the cell farthest from cml_bias.
+       Schematic run ``benches/review/vee_drop.sp`` (``make review``): 23 tails of
+       1.5 mA return along one 1.5 um Metal1 rail fed from one end (0.110 ohm/sq from
+       the Process Specification, 43 ohm in all). The far tail falls from 1.33 to
+       0.50 mA with its VEE 0.32 V high. A 3 ohm rail still takes it from 1.337 to
+       1.217 mA (45 mV).
+     - High
+     - A VEE drop budget and rails strapped to upper metal. The tile keeps Metal2 and
+       Metal3 out of its edge bands, so a block can drop vias onto both rails at every
+       tile boundary. A demonstrator swing row at the cell farthest from cml_bias.
      - Not built yet: ``library:case:vee_drop``.
    * - V1
      - The first fixture held the tail current at 0.5 mA, so the swing moved one for one
-       with the rppd corner: 0.33 V at +10 % sheet resistance, 0.27 V at -10 %, and the
-       headroom rows would describe another bias than cml_bias.
+       with the rppd corner. By hand, 0.5 mA x 600 ohm x (1 +- 0.10) gives 0.33 and
+       0.27 V at +-10 % sheet resistance, and the headroom rows would describe another
+       bias than cml_bias.
      - High
      - The fixture now sets its reference current to 0.30 V across a replica of the
        0.5 mA load, mirrored ideally into the replica npn13G2 and RE, so the swing holds
@@ -165,8 +174,9 @@ where a check or budget would be wrong, low where only a report would be.
      - The logic check of both variants at tt, ss and ff runs on this fixture. The fixture
        stays in ``signoff/pending`` until cml_bias replaces it.
    * - V2
-     - The 0.5 mA drive has 7 to 15 mV of swing left at 6 Gbit/s with 50 fF of route and a
-       cml_dff_dup input, before the extracted output net is counted.
+     - At 6 Gbit/s the 0.5 mA drive keeps 19 mV of swing above 0.27 V with 50 fF on Q and
+       4 mV with 70 fF (``benches/review/output_load.sp``), before the extracted output
+       net is counted.
      - High
      - The largest load is stated per drive from extracted runs, see C4.
      - Not built yet: ``library:case:output_load``.
@@ -202,20 +212,25 @@ where a check or budget would be wrong, low where only a report would be.
        follows the row's temperature and current.
      - Not built yet: ``library:spec:vce_max``, ``library:spec:vbc_max``.
    * - V7
-     - One unbuffered 0.5 mA reference loses 60 to 100 uA to the bases of about 20 tails at
-       1.5 mA, and VBT drops by 60 to 100 mV.
+     - One unbuffered 0.5 mA reference loses the base current of the tails it feeds.
+       Schematic run ``benches/review/fanout.sp`` (``make review``): 20 tails of 1.5 mA
+       take 49.6 uA at 27 C and 75.8 uA at 125 C, VBT drops by 53.8 and 84.9 mV, and
+       each tail falls to 1.354 and 1.251 mA. By hand at 27 C, 49.6 uA x 1000 ohm plus
+       Vt ln(0.5 / 0.450) gives 52.3 mV.
      - Medium
      - cml_bias gets a base-current helper or buffer and a stated fanout.
      - Not built yet: ``library:cell:cml_bias``.
    * - V8
-     - Abutment is not checked; the edge bands hold ring pSD whose gap at a junction must
-       be zero or at least pSD.b.
+     - Abutment was not checked. Each edge band holds ring pSD whose gap at a junction
+       must be zero or at least pSD.b.
      - Medium
-     - The ring's pSD reaches the tile edge, so abutted rings merge. A probe run on
-       2026-12-19 (kit DRC, main and extra rules, not a committed check) on an array of
-       both variants side by side, as drawn and flipped, with a row flipped below it
-       sharing VEE, gave no marker.
-     - Not built yet: the abutment array cell (``library:cell:abutment_array``).
+     - The ring's pSD reaches the tile edge, so abutted rings merge. Resistor implants
+       keep the edge band from the top and bottom edges (F10).
+     - ``make abutment-probe`` (``tests/abut_probe.sh``, not in CI): every tile beside
+       itself and the others in both mirrorings, rows flipped against its VEE and GND
+       edges, and rows of unlike tiles stacked, through the kit's front, back and extra
+       DRC runs. No marker on both cml_lat variants after F10. Not built yet: the
+       abutment array judged by signoff (``library:cell:abutment_array``).
    * - V9
      - GND is ngspice's ground inside every subcircuit, so a bench cannot put rail
        impedance between the supply and a cell's GND pin.
@@ -228,3 +243,91 @@ where a check or budget would be wrong, low where only a report would be.
      - Margins are printed as numbers, in um, um2 and mA, and the report states what it
        leaves out.
      - ``test_rule_report_states_every_row`` in ``tests/test_generator.py``.
+   * - F1
+     - LEF pin directions came from cml_lat's port names, so cml_ckmux2's A, B and S
+       would be written as outputs and cml_bias's VBT, which it drives, as an input.
+     - High
+     - Each port's direction and use are stated in the topology and written to the LEF
+       from there.
+     - ``lef_directions_follow_topology`` and ``lef_refuses_unknown_direction`` in
+       ``gen/tests/unit.cpp`` (``tests/test_units.py``): a topology with inputs A and
+       SEL and a cell that drives VBT.
+   * - F2
+     - The drives file reader truncated numbers: ``tile_tracks = 64.7`` drew a 64-track
+       tile and ``vbt_track = 99`` ended unsat naming Metal1 rows.
+     - Medium
+     - Counts must be whole numbers and the VBT track must lie inside the tile, or
+       gleam-gen exits 2 naming the key.
+     - ``test_bad_drive_file`` and ``test_missing_drive_file`` in
+       ``tests/test_generator.py``.
+   * - F3
+     - The refusals for the collector bar's vias, Rppd.a and IMRPPD had no test just past
+       their limits, and the least-margin pick of the rule report had none.
+     - Medium
+     - A case on each side of each limit: 1.60 and 1.65 mA, rl_w and re_w of 0.500 and
+       0.495 um, 1.20 and 1.21 mA/um. At 1.20 mA/um the load's head already holds too
+       few vias, so IMRPPD never refuses a drive that the head would take.
+     - ``test_limit_from_both_sides`` and its neighbours in ``tests/test_generator.py``,
+       ``least_margin_either_order`` and ``model_report_least_either_order`` in
+       ``gen/tests/unit.cpp``.
+   * - F4
+     - With the row pitch removed the kit flagged pSD.e, CntB.g2, CntB.h1 and Act.b, and
+       the pitch was filed under npnG2.b, which asks only that a tie encloses its own
+       TRANS.
+     - High
+     - The pitch is set by the strict design rule of the Layout Rules section 6.1 (no
+       shape but connecting metal in a TRANS region), which the table now holds as
+       ``TRANS.strict``. The rows pSD.d and npnG2.d keep a tie off the neighbour's
+       collector contact, and Act.b takes tie strips as merged only where they overlap.
+       The rules the kit named at 4.42 um arise only once a tie is well inside the
+       neighbour's TRANS. The kit's deck does not check the strict rule.
+     - The rule report (TRANS.strict binding, the others with slack).
+       ``make pitch-probe`` (``tests/pitch_probe.sh``): two HBTs at 6.00 and 5.80 um row
+       pitch and at 5.40 and 5.00 um column pitch give no marker although their ties lie
+       in the other TRANS. No check reads the strict rule back from the GDS
+       (``library:check:trans_strict``).
+   * - F5
+     - The lost_spacing fault was caught on the 0.5 mA variant only, and after F4 it is
+       caught on neither, because the kit's deck does not check the strict rule.
+     - Medium
+     - lost_spacing now drops the spacing of Metal1 tracks from the lower edge of their
+       channel, a constraint that binds in both variants.
+     - The faults check: both variants fail drc under the patch (M1.b and V1.a at
+       0.5 mA, V1.a, V1.b and M2.c1 at 1.5 mA).
+   * - F6
+     - Figures of C4, V1, V2 and V7 named no run or differed from their run, and R3 claimed
+       a check of circuit C before cml_lat_dup existed.
+     - Low
+     - Each figure now names its run or hand calculation, and R3 says "not built yet".
+     - This table.
+   * - F7
+     - ``signoff/pending`` lacked mirrored symmetric pairs, Liberty of every cell, the
+       upset study's second opinions and Verilog specify delays.
+     - Medium
+     - Rows added.
+     - ``signoff/pending``.
+   * - F8
+     - The abutment claim of V8 rested on a probe that was not committed.
+     - Medium
+     - The probe is committed under ``make abutment-probe``. Its first run found 12
+       markers, see F10.
+     - V8.
+   * - F9
+     - Scripts opened with a summary line and comments strung facts together.
+     - Low
+     - Reworded.
+     - None.
+   * - F10
+     - The 1.5 mA tile's emitter resistor ended its pSD and EXTBlock 0.085 um above the
+       tile edge, so two rows flipped against their shared VEE edge left a 0.17 um gap
+       (6 pSD.b and 6 EXTB.b markers in ``make abutment-probe``).
+     - High
+     - Resistor implants keep the edge band (half the widest space row) from the top and
+       bottom tile edges.
+     - ``make abutment-probe``, no marker.
+   * - F11
+     - The kit's PCell library writes a fixed-name file into the temp folder, so KLayout
+       runs side by side can fail with a missing ``via_stack_code_pre.py``.
+     - Medium
+     - Every drawing runs with a temp folder of its own.
+     - The Makefile's drawing rule under ``make -j``.

@@ -1,4 +1,3 @@
-# Draws a gleam-gen plan into GDS with the kit's SG13_dev PCells.
 # klayout -zz -r draw/draw_cell.py -rd plan=build/plan/CELL.json -rd out=build/gds/CELL.gds
 import json
 import sys

@@ -1,5 +1,4 @@
-# Writes rules/sg13g2.pcells: the footprints of the kit's SG13_dev PCells that
-# gleam-gen places. Run under `klayout -zz -r draw/pcell_table.py -rd out=FILE`.
+# klayout -zz -r draw/pcell_table.py -rd out=rules/sg13g2.pcells
 import sys
 
 import pya
@@ -46,6 +45,15 @@ def hbt_rows(layout, out):
         if not tie_activ:
             raise SystemExit(f"npn13G2 Nx={nx}: no substrate tie ring")
         row(out, "npn13G2", nx, "tie", "Activ", tie_activ[0], dbu)
+        ring = next(p for p in activ.each() if p.bbox().left < trans[0][0])
+        holes = [pya.Polygon(list(ring.each_point_hole(i))).bbox() for i in range(ring.holes())]
+        if len(holes) != 1:
+            raise SystemExit(f"npn13G2 Nx={nx}: the substrate tie ring has {len(holes)} holes")
+        row(out, "npn13G2", nx, "hole", "Activ", (holes[0].left, holes[0].bottom, holes[0].right, holes[0].top), dbu)
+        contact = [b for b in boxes(activ) if b[0] > trans[0][0] and b[1] > 0]
+        if len(contact) != 1:
+            raise SystemExit(f"npn13G2 Nx={nx}: no single collector contact Activ")
+        row(out, "npn13G2", nx, "C", "Activ", contact[0], dbu)
 
         # collector bar on top, base bar below, emitter strips between
         bars = sorted(metal1, key=lambda b: b[1])

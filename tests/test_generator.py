@@ -101,7 +101,7 @@ def test_rule_report_states_every_row(gen, tmp_path):
     states = {line.split()[0]: line.split()[3] for line in report if not line.startswith("#")}
     assert states.keys() == rows(ROOT / "rules" / "sg13g2.rules").keys()
     assert set(states.values()) <= {"binding", "slack", "unused", "read", "margin"}
-    assert states["npnG2.b"] == "binding"
+    assert states["TRANS.strict"] == "binding"
 
 
 @pytest.mark.parametrize("variant", variants())
@@ -110,3 +110,53 @@ def test_no_rule_row_violated(gen, tmp_path, variant):
     assert result.returncode == 0, result.stderr
     report = outputs[2].read_text()
     assert "VIOLATED" not in report, report
+
+
+@pytest.mark.parametrize("case, variant, message", [
+    ("drives_tile_tracks_fraction.toml", "cml_lat_nx1_i0p5", "tile_tracks 64.7 is not a whole number"),
+    ("drives_vbt_track_outside.toml", "cml_lat_nx1_i0p5", "vbt_track 99 is outside the 64-track tile"),
+    ("drives_garbled.toml", "cml_lat_nx1_i0p5", "drives_garbled.toml:19: cannot read: itail_ma 0.5"),
+])
+def test_bad_drive_file(gen, tmp_path, case, variant, message):
+    result, outputs = generate(gen, tmp_path, variant, "--drives", CASES / case)
+    refused(result, outputs, message)
+
+
+def test_missing_drive_file(gen, tmp_path):
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--drives", tmp_path / "none.toml")
+    refused(result, outputs, "none.toml: cannot read")
+
+
+# each limit from both sides: the case just inside must not be refused for that limit
+@pytest.mark.parametrize("inside, outside, message", [
+    (("drives_via_1p60.toml", "cml_lat_nx1_i1p6"), ("drives_via_1p65.toml", "cml_lat_nx1_i1p65"),
+     "the collector bar of Q1 holds 4 vias, needs 5"),
+    (("drives_rppd_a_0p500.toml", "cml_lat_nx1_i0p4"), ("drives_rppd_a_rl_0p495.toml", "cml_lat_nx1_i0p4"),
+     "rl_w below Rppd.a"),
+    (("drives_rppd_a_0p500.toml", "cml_lat_nx1_i0p4"), ("drives_rppd_a_re_0p495.toml", "cml_lat_nx1_i0p4"),
+     "re_w below Rppd.a"),
+    (("drives_imrppd_1p20.toml", "cml_lat_nx1_i0p6"), ("drives_imrppd_1p21.toml", "cml_lat_nx1_i0p605"),
+     "rl_w carries 1.210000 mA/um, above IMRPPD"),
+])
+def test_limit_from_both_sides(gen, tmp_path, inside, outside, message):
+    result, outputs = generate(gen, tmp_path / "outside", outside[1], "--drives", CASES / outside[0])
+    refused(result, outputs, message)
+    result, _ = generate(gen, tmp_path / "inside", inside[1], "--drives", CASES / inside[0])
+    assert message.split(" holds")[0].split(" carries")[0].split(" below")[0] not in result.stderr, result.stderr
+
+
+def test_via_limit_inside_generates(gen, tmp_path):
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i1p6", "--drives", CASES / "drives_via_1p60.toml")
+    assert result.returncode == 0, result.stderr
+    assert all(path.exists() for path in outputs)
+
+
+def test_rppd_width_inside_generates(gen, tmp_path):
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p4", "--drives", CASES / "drives_rppd_a_0p500.toml")
+    assert result.returncode == 0, result.stderr
+
+
+def test_imrppd_inside_meets_the_head_first(gen, tmp_path):
+    # at 1.2 mA/um the load's head holds too few vias, a tighter limit than IMRPPD
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p6", "--drives", CASES / "drives_imrppd_1p20.toml")
+    refused(result, outputs, "RL1 head holds 1 vias, needs 2")

@@ -119,13 +119,20 @@ struct ResDef {
     Band band;
 };
 
+// a port as the LEF states it: direction INPUT, OUTPUT or INOUT; use SIGNAL,
+// ANALOG, POWER or GROUND. Signal ports are drawn as Metal2 pins.
+struct PortDef {
+    std::string name, direction, use;
+};
+
 struct Topology {
     std::string cell;
-    std::vector<std::string> ports;        // order of the CDL's .SUBCKT line
-    std::vector<std::string> signal_pins;  // ports drawn as Metal2 pins
+    std::vector<PortDef> ports;  // order of the CDL's .SUBCKT line
     std::vector<HbtDef> hbts;
     std::vector<ResDef> resistors;
     std::map<std::string, double> current;  // net -> DC current in units of Itail
+    std::vector<std::string> signal_pins() const;
+    const PortDef* port(const std::string& name) const;
 };
 
 Topology topology(const std::string& cell);

@@ -33,6 +33,10 @@ struct RuleUse {
     std::string how;
 };
 
+// keeps the least margin of each rule over every place it governs; the first
+// stage to note a rule names it
+void note_margin(std::map<std::string, RuleUse>& uses, const std::string& rule, Nm margin, const std::string& how);
+
 struct Plan {
     std::string cell;
     Nm width = 0, height = 0;
@@ -48,12 +52,13 @@ struct Geometry {
     const Rules* rules = nullptr;
     int nx = 1;
     Nm m1_pitch, m2_pitch, height, rail, ring, vbt_y;
-    Nm edge;             // edge band width
+    Nm edge;             // edge band width, half the widest space row
+    std::string edge_rule;
     Nm ring_psd;         // pSD around the ring's Activ, as npnG2.c asks of a tie merged with the HBTs'
     Nm ring_in;          // the ring's Activ starts this far inside the tile
     Nm ring_metal_edge;  // inner edge of the ring's side strips
-    Nm hbt_pitch_x, row_pitch_shared, row_pitch_apart, row_pitch_merge;
-    Box trans, tie_psd, tie_activ, bar_c, bar_b, pad_e;
+    Nm hbt_pitch_x, row_pitch_shared, row_pitch_apart, row_pitch_merge, row_pitch_overlap;
+    Box trans, tie_psd, tie_activ, tie_hole, contact_c, bar_c, bar_b, pad_e;
     std::vector<Box> strips_e;
     Nm cut, cut_pitch, m1_end, m1_side, m2_end, m2_side;
     Nm res_head, res_metal_in, res_metal_out, res_inset, res_implant, res_salblock;
@@ -96,6 +101,7 @@ public:
     z3::expr grid(const std::string& name);  // an integer multiple of the 5 nm grid
     z3::expr integer(const std::string& name);
     void need(const std::string& rule, const z3::expr& margin);  // margin >= 0
+    void edge(const Geometry& g, const z3::expr& margin);        // tracked under the widest space row too
     void either(const std::string& rule, const std::vector<z3::expr>& margins);
     void fact(const std::string& rule, const z3::expr& condition);
     void watch(const std::string& rule, const z3::expr& margin);  // report only

@@ -1,5 +1,6 @@
 #include <fstream>
 #include <iomanip>
+#include <set>
 #include <sstream>
 
 #include "plan.hpp"
@@ -86,22 +87,24 @@ void write_lef(const Plan& plan, const Variant& variant, const std::string& path
     std::vector<Shape> pins;
     for (auto& s : plan.shapes)
         if (s.pin) pins.push_back(s);
+    static const std::set<std::string> directions = {"INPUT", "OUTPUT", "INOUT"};
+    static const std::set<std::string> uses = {"SIGNAL", "ANALOG", "POWER", "GROUND"};
     for (auto& port : variant.topo.ports) {
-        bool input = port == "D" || port == "D_N" || port == "CK" || port == "CK_N";
-        std::string direction = input || port == "VBT" ? "INPUT" : (port == "GND" || port == "VEE") ? "INOUT" : "OUTPUT";
-        std::string use = port == "GND" ? "GROUND" : port == "VEE" ? "POWER" : port == "VBT" ? "ANALOG" : "SIGNAL";
-        out << "  PIN " << port << "\n    DIRECTION " << direction << " ;\n    USE " << use << " ;\n";
-        if (port == "GND" || port == "VEE") out << "    SHAPE ABUTMENT ;\n";
+        if (!directions.count(port.direction) || !uses.count(port.use))
+            throw InputError(plan.cell + ": port " + port.name + " has direction " + port.direction + " and use " +
+                             port.use);
+        out << "  PIN " << port.name << "\n    DIRECTION " << port.direction << " ;\n    USE " << port.use << " ;\n";
+        if (port.use == "POWER" || port.use == "GROUND") out << "    SHAPE ABUTMENT ;\n";
         out << "    PORT\n";
         std::string layer;
         for (auto& s : pins) {
-            if (s.net != port) continue;
+            if (s.net != port.name) continue;
             if (s.layer != layer) out << "      LAYER " << s.layer << " ;\n";
             layer = s.layer;
             rect(s.box);
         }
-        if (layer.empty()) throw InputError(plan.cell + ": port " + port + " has no pin shape");
-        out << "    END\n  END " << port << "\n";
+        if (layer.empty()) throw InputError(plan.cell + ": port " + port.name + " has no pin shape");
+        out << "    END\n  END " << port.name << "\n";
     }
 
     // every other piece of metal is an obstruction

@@ -29,6 +29,8 @@ Geometry Geometry::make(const Rules& rules, const Pcells& pcells, const Library&
     g.trans = pcells.hbt_box(nx, "trans", "TRANS");
     g.tie_psd = pcells.hbt_box(nx, "tie", "pSD");
     g.tie_activ = pcells.hbt_box(nx, "tie", "Activ");
+    g.tie_hole = pcells.hbt_box(nx, "hole", "Activ");
+    g.contact_c = pcells.hbt_box(nx, "C", "Activ");
     g.bar_c = pcells.hbt_box(nx, "C", "Metal1");
     g.bar_b = pcells.hbt_box(nx, "B", "Metal1");
     g.pad_e = pcells.hbt_box(nx, "E", "Metal2");
@@ -71,14 +73,20 @@ Geometry Geometry::make(const Rules& rules, const Pcells& pcells, const Library&
     if (g.m1_pitch - pad_half - g.w1 / 2 < g.s1) throw Unsat({"M1.a", "M1.b", "template.metal1_pitch"});
     if (g.m1_pitch - g.w1 < g.s1_wide) throw Unsat({"M1.a", "M1.e", "template.metal1_pitch"});
 
-    g.hbt_pitch_x = g.trans.x2 - g.tie_psd.x1 + rules.nm("npnG2.b");
-    g.row_pitch_shared = g.trans.y2 - g.tie_psd.y1 + rules.nm("npnG2.b");
+    // neighbours share their substrate ties (npnG2.f), each tie kept out of the
+    // other HBT's TRANS; ties merge where their Activ strips overlap
+    g.hbt_pitch_x = g.trans.x2 - g.tie_psd.x1 + rules.nm("TRANS.strict");
+    g.row_pitch_shared = g.trans.y2 - g.tie_psd.y1 + rules.nm("TRANS.strict");
     g.row_pitch_merge = g.tie_activ.y2 - g.tie_activ.y1;
+    g.row_pitch_overlap = g.tie_hole.y2 - g.tie_hole.y1;
     g.row_pitch_apart = g.row_pitch_merge + rules.nm("Act.b");
 
     Nm widest = 0;
     for (auto& rule : rules.rows())
-        if (rule.kind == "space") widest = std::max(widest, to_nm(rule.value));
+        if (rule.kind == "space" && to_nm(rule.value) > widest) {
+            widest = to_nm(rule.value);
+            g.edge_rule = rule.name;
+        }
     Nm grid = rules.nm("grid");
     g.edge = ceil_to((widest + 1) / 2, grid);
     g.ring_psd = rules.nm("npnG2.c");
@@ -136,6 +144,11 @@ z3::expr_vector Model::assumptions() {
 void Model::need(const std::string& rule, const z3::expr& margin) {
     solver_.add(z3::implies(tracker(rule), margin >= 0));
     margins_.emplace_back(rule, margin);
+}
+
+void Model::edge(const Geometry& g, const z3::expr& margin) {
+    solver_.add(z3::implies(tracker("template.edge") && tracker(g.edge_rule), margin >= 0));
+    margins_.emplace_back("template.edge", margin);
 }
 
 void Model::either(const std::string& rule, const std::vector<z3::expr>& margins) {
@@ -207,14 +220,15 @@ Nm Model::value(const z3::expr& e) {
     return number;
 }
 
+void note_margin(std::map<std::string, RuleUse>& uses, const std::string& rule, Nm margin, const std::string& how) {
+    auto& use = uses[rule];
+    if (use.places == 0 || margin < use.least) use.least = margin;
+    use.places += 1;
+    if (use.how.empty()) use.how = how;
+}
+
 void Model::report(std::map<std::string, RuleUse>& uses, const std::string& how) {
-    for (auto& [rule, margin] : margins_) {
-        Nm slack = value(margin);
-        auto& use = uses[rule];
-        if (use.places == 0 || slack < use.least) use.least = slack;
-        use.places += 1;
-        if (use.how.empty()) use.how = how;
-    }
+    for (auto& [rule, margin] : margins_) note_margin(uses, rule, value(margin), how);
 }
 
 }  // namespace gleam

@@ -41,7 +41,7 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
     // right column shares it too, or keeps pSD.b from the strip's pSD
     Nm psd_b = rules.nm("pSD.b");
     model.fact("template.ring", x_first == static_cast<int>(g.ring_in - g.tie_activ.x1));
-    model.need("template.edge", x_first + static_cast<int>(g.tie_psd.x1));
+    model.edge(g, x_first + static_cast<int>(g.tie_psd.x1));
     for (int i = 0; i < count; ++i) {
         z3::expr shared = width - x[i] == static_cast<int>(g.ring_in + g.tie_activ.x2);
         z3::expr apart = width - x[i] - static_cast<int>(g.tie_psd.x2 + psd_b + 2 * g.ring_psd + g.ring);
@@ -59,8 +59,8 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
         placed_res.push_back(placed);
         z3::expr left = model.grid("x_" + res.name);
         res_x.push_back(left);
-        model.need("template.edge", left - static_cast<int>(g.res_salblock + g.edge));
-        model.need("template.edge", width - left - static_cast<int>(placed.w + g.res_salblock + g.edge));
+        model.edge(g, left - static_cast<int>(g.res_salblock + g.edge));
+        model.edge(g, width - left - static_cast<int>(placed.w + g.res_salblock + g.edge));
         model.need("M1.e", left + static_cast<int>(g.res_inset - g.ring_metal_edge - g.s1_wide));
         model.need("M1.e", width - left - static_cast<int>(placed.w - g.res_inset + g.ring_metal_edge + g.s1_wide));
     }
@@ -122,10 +122,10 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
         z3::expr lo = model.grid("lo_" + net), hi = model.grid("hi_" + net);
         for (auto& point : list) model.fact("layout", lo <= point && point <= hi);
         length = length + (hi - lo);
-        auto& chans = channels[net];
+        auto& crossed = channels[net];
         for (int r = 0; r < rows; ++r) {
             z3::expr_vector below(context), above(context);
-            for (auto& c : chans) {
+            for (auto& c : crossed) {
                 below.push_back(c <= r);
                 above.push_back(c >= r + 1);
             }
@@ -156,14 +156,15 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
     }
     result.width = model.value(width);
 
-    // shared tie rings: neighbours in a row sit exactly at the npnG2.b distance
+    // neighbours in a row: tie at the edge of the next TRANS, collector contact
+    // and tie Activ well clear of it
     for (auto& a : result.hbts)
         for (auto& b : result.hbts)
             if (a.row == b.row && b.column == a.column + 1) {
-                auto& use = uses["npnG2.b"];
-                use.least = 0;
-                use.places += 1;
-                use.how = "place";
+                Nm pitch = b.x - a.x;
+                note_margin(uses, "TRANS.strict", pitch - (g.trans.x2 - g.tie_psd.x1), "place");
+                note_margin(uses, "npnG2.d", pitch + g.trans.x1 - g.contact_c.x2 - rules.nm("npnG2.d"), "place");
+                note_margin(uses, "pSD.d", pitch + g.tie_psd.x1 - g.contact_c.x2 - rules.nm("pSD.d"), "place");
             }
     return result;
 }

@@ -156,6 +156,13 @@ std::string string(const TomlTable& table, const std::string& key, const std::st
     return found->second.text;
 }
 
+int whole(const TomlTable& table, const std::string& key, const std::string& where) {
+    double value = number(table, key, where);
+    if (value != std::floor(value) || std::fabs(value) > 1e6)
+        throw InputError(where + ": " + key + " " + table.at(key).text + " is not a whole number");
+    return static_cast<int>(value);
+}
+
 Nm on_grid(double um, const std::string& what) {
     Nm value = to_nm(um);
     if (std::fabs(um * 1000.0 - static_cast<double>(value)) > 1e-6 || value % 5 != 0)
@@ -170,14 +177,18 @@ Library Library::read(const std::string& path) {
     Library library;
     auto& tile = file.tables["template"];
     std::string where = path + " [template]";
-    library.tile.tile_tracks = static_cast<int>(number(tile, "tile_tracks", where));
+    library.tile.tile_tracks = whole(tile, "tile_tracks", where);
+    if (library.tile.tile_tracks < 1) throw InputError(where + ": tile_tracks must be positive");
     library.tile.metal1_pitch = on_grid(number(tile, "metal1_pitch", where), "metal1_pitch");
     library.tile.metal2_pitch = on_grid(number(tile, "metal2_pitch", where), "metal2_pitch");
     library.tile.rail_width = on_grid(number(tile, "rail_width", where), "rail_width");
     library.tile.ring_width = on_grid(number(tile, "ring_width", where), "ring_width");
-    library.tile.hbt_rows = static_cast<int>(number(tile, "hbt_rows", where));
-    library.tile.vbt_track = static_cast<int>(number(tile, "vbt_track", where));
+    library.tile.hbt_rows = whole(tile, "hbt_rows", where);
+    library.tile.vbt_track = whole(tile, "vbt_track", where);
     if (library.tile.hbt_rows != 2) throw InputError(where + ": hbt_rows must be 2");
+    if (library.tile.vbt_track < 1 || library.tile.vbt_track >= library.tile.tile_tracks)
+        throw InputError(where + ": vbt_track " + std::to_string(library.tile.vbt_track) + " is outside the " +
+                         std::to_string(library.tile.tile_tracks) + "-track tile");
 
     auto& bias = file.tables["bias"];
     library.vbt = number(bias, "vbt", path + " [bias]");
@@ -188,9 +199,7 @@ Library Library::read(const std::string& path) {
         std::string at = path + " [[drive]]";
         drive.name = string(entry, "name", at);
         at += " " + drive.name;
-        double nx = number(entry, "nx", at);
-        if (nx != std::floor(nx)) throw InputError(at + ": Nx " + std::to_string(nx) + " is not a whole number");
-        drive.nx = static_cast<int>(nx);
+        drive.nx = whole(entry, "nx", at);
         drive.itail_ma = number(entry, "itail_ma", at);
         drive.rl_ohm = number(entry, "rl_ohm", at);
         drive.re_ohm = number(entry, "re_ohm", at);

@@ -11,8 +11,9 @@ namespace {
 Topology cml_lat() {
     Topology t;
     t.cell = "cml_lat";
-    t.ports = {"D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBT", "GND", "VEE"};
-    t.signal_pins = {"D", "D_N", "CK", "CK_N", "Q", "Q_N"};
+    t.ports = {{"D", "INPUT", "SIGNAL"},   {"D_N", "INPUT", "SIGNAL"}, {"CK", "INPUT", "SIGNAL"},
+               {"CK_N", "INPUT", "SIGNAL"}, {"Q", "OUTPUT", "SIGNAL"},  {"Q_N", "OUTPUT", "SIGNAL"},
+               {"VBT", "INPUT", "ANALOG"},  {"GND", "INOUT", "GROUND"}, {"VEE", "INOUT", "POWER"}};
     t.hbts = {
         {"Q1", "Q_N", "D", "NP"},
         {"Q2", "Q", "D_N", "NP"},
@@ -33,6 +34,19 @@ Topology cml_lat() {
 }
 
 }  // namespace
+
+std::vector<std::string> Topology::signal_pins() const {
+    std::vector<std::string> names;
+    for (auto& port : ports)
+        if (port.use == "SIGNAL") names.push_back(port.name);
+    return names;
+}
+
+const PortDef* Topology::port(const std::string& name) const {
+    for (auto& port : ports)
+        if (port.name == name) return &port;
+    return nullptr;
+}
 
 std::vector<std::string> known_cells() { return {"cml_lat"}; }
 

@@ -16,7 +16,8 @@ struct Track {
     std::string net;
     int channel = 0, tracks = 1, rows = 1;
     z3::expr index, lo, hi;
-    Nm wire = 0, reach = 0;  // wire height; half height of wire or via pad, whichever is larger
+    Nm wire = 0;   // wire height
+    Nm reach = 0;  // half the height of the wire or its via pad, whichever is larger
 };
 
 // a vertical Metal2 piece between a terminal, a track or a pin
@@ -26,7 +27,7 @@ struct Piece {
     bool fixed_x = false;
     Nm fx1 = 0, fx2 = 0;
     bool wide = false;
-    int group = -1;  // pieces of one group join: a stub and its pad, stubs sharing a via array
+    int group = -1;  // a stub and its pad, or stubs sharing a via array
     double amps = 0;
 };
 
@@ -57,10 +58,19 @@ Stack stack(Model& model, z3::context& context, const Geometry& g, const std::ve
     auto num = [&](Nm value) { return context.int_val(static_cast<int64_t>(value)); };
     z3::expr y0 = model.grid("row0"), y1 = model.grid("row1");
     z3::expr ring_low = model.grid("ring_low"), ring_high = model.grid("ring_high");
-    model.need("npnG2.b", y1 - y0 - num(g.row_pitch_shared));
-    model.either("Act.b", {num(g.row_pitch_merge) - (y1 - y0), y1 - y0 - num(g.row_pitch_apart)});
+    // upper ties out of the lower TRANS and clear of its collector contact
+    z3::expr pitch = y1 - y0;
+    model.need("TRANS.strict", pitch - num(g.row_pitch_shared));
+    model.need("npnG2.d", pitch + num(g.trans.y1 - g.contact_c.y2 - rules.nm("npnG2.d")));
+    model.need("pSD.d", pitch + num(g.tie_psd.y1 - g.contact_c.y2 - rules.nm("pSD.d")));
+    model.need("Act.b", pitch + num(g.tie_activ.y1 - g.contact_c.y2 - rules.nm("Act.b")));
+    z3::expr merged = pitch >= num(g.row_pitch_overlap) && pitch <= num(g.row_pitch_merge);
+    z3::expr merge_margin = z3::ite(pitch - num(g.row_pitch_overlap) < num(g.row_pitch_merge) - pitch,
+                                    pitch - num(g.row_pitch_overlap), num(g.row_pitch_merge) - pitch);
+    model.fact("Act.b", merged || pitch >= num(g.row_pitch_apart));
+    model.watch("Act.b", z3::ite(merged, merge_margin, pitch - num(g.row_pitch_apart)));
     Nm psd_rows = g.tie_psd.y2 - g.tie_psd.y1;
-    model.either("pSD.b", {num(psd_rows) - (y1 - y0), y1 - y0 - num(psd_rows + rules.nm("pSD.b"))});
+    model.either("pSD.b", {num(psd_rows) - pitch, pitch - num(psd_rows + rules.nm("pSD.b"))});
 
     // guard ring strips share the rows' tie rings, or keep pSD.b from them
     Nm psd_b = rules.nm("pSD.b");
@@ -72,8 +82,8 @@ Stack stack(Model& model, z3::context& context, const Geometry& g, const std::ve
     z3::expr high_apart = ring_high - num(g.ring_psd + psd_b) - (y1 + num(g.tie_psd.y2));
     model.fact("pSD.b", high_shared || high_apart >= 0);
     model.watch("pSD.b", z3::ite(high_shared, num(0), high_apart));
-    model.need("npnG2.b", y0 + num(g.trans.y1) - ring_low - num(g.ring + g.ring_psd));
-    model.need("npnG2.b", ring_high - num(g.ring_psd) - (y1 + num(g.trans.y2)));
+    model.need("TRANS.strict", y0 + num(g.trans.y1) - ring_low - num(g.ring + g.ring_psd));
+    model.need("TRANS.strict", ring_high - num(g.ring_psd) - (y1 + num(g.trans.y2)));
     model.need("npnG2.e", y0 + num(g.trans.y1) - ring_low - num(g.ring - g.tap_cont_inset + rules.nm("npnG2.e")));
     model.need("npnG2.e", ring_high + num(g.tap_cont_inset) - (y1 + num(g.trans.y2)) - num(rules.nm("npnG2.e")));
     model.need("M1.e", num(H - g.rail) - ring_high - num(g.ring + g.s1_wide));
@@ -86,7 +96,7 @@ Stack stack(Model& model, z3::context& context, const Geometry& g, const std::ve
         Nm l = res.l;
         if (res.def->band == Band::Bottom) {
             if (res.def->bottom != "VEE") throw InputError(res.def->name + ": a bottom-band resistor ends on VEE");
-            model.fact("template.tile_tracks", y - num(g.res_head + g.res_implant) >= 0);
+            model.edge(g, y - num(g.res_head + g.res_implant + g.edge));
             model.fact("template.rail_width", y - num(g.res_metal_out) <= num(g.rail));
             model.need("M1.e", y + num(l + g.res_metal_in) - num(g.rail + g.s1_wide));
             model.need("M1.e", ring_low - (y + num(l + g.res_metal_out + g.s1_wide)));
@@ -96,7 +106,7 @@ Stack stack(Model& model, z3::context& context, const Geometry& g, const std::ve
             model.need("npnG2.d2", y0 + num(g.trans.y1) - (y + num(l + rules.nm("npnG2.d2"))));
         } else {
             if (res.def->top != "GND") throw InputError(res.def->name + ": a top-band resistor ends on GND");
-            model.fact("template.tile_tracks", y + num(l + g.res_head + g.res_implant) <= num(H));
+            model.edge(g, num(H - g.edge) - (y + num(l + g.res_head + g.res_implant)));
             model.fact("template.rail_width", y + num(l + g.res_metal_out) >= num(H - g.rail));
             model.need("M1.e", num(H - g.rail - g.s1_wide) - (y - num(g.res_metal_in)));
             model.need("M1.e", y - num(g.res_metal_out) - ring_high - num(g.ring + g.s1_wide));
@@ -135,7 +145,8 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
     std::vector<z3::expr> row_y = {y0, y1};
     auto& res_y = v.res_y;
 
-    // channel bands for Metal1 tracks; the base via pad reaches below the base bar
+    // channel bands for Metal1 tracks
+    // the base via pad reaches below the base bar, so a channel ends under the pad
     Nm base_pad_low = v.base_pad_low;
     auto channel_low = [&](int c, Nm space) -> z3::expr {
         if (c == 0) return ring_low + num(g.ring + g.s1_wide);
@@ -146,8 +157,9 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         return row_y[c] + num(base_pad_low - space);
     };
 
-    // terminals and the channels they reach; heavy: channels with a collector,
-    // emitter or resistor terminal, through which the net's current flows
+    // terminals and the channels they reach
+    // a heavy channel holds a collector, emitter or resistor terminal, so the
+    // net's current flows through it
     std::map<std::string, std::set<int>> reach, heavy;
     auto hbt_channel = [&](const PlacedHbt& h, char pin) { return pin == 'C' ? h.row + 1 : h.row; };
     for (auto& h : placement.hbts) {
@@ -174,11 +186,11 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         return 0.0;
     };
 
-    // tracks: every channel from a net's lowest to its highest
+    // a track in every channel from a net's lowest to its highest
     std::vector<Track> tracks;
     std::map<std::pair<std::string, int>, int> track_of;
-    for (auto& [net, chans] : reach) {
-        int low = *chans.begin(), high = *chans.rbegin();
+    for (auto& [net, reached] : reach) {
+        int low = *reached.begin(), high = *reached.rbegin();
         for (int c = low; c <= high; ++c) {
             Track t{net, c, g.tracks_for(track_current(net, c)), 1, model.integer("t_" + net), model.grid("lo_" + net),
                     model.grid("hi_" + net)};
@@ -203,7 +215,7 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         model.fact("layout", t.lo <= t.hi);
     }
 
-    // Metal1 tracks of different nets in one channel: other tracks, or apart along the track
+    // tracks of different nets in one channel, apart in index or along the channel
     for (size_t a = 0; a < tracks.size(); ++a)
         for (size_t b = a + 1; b < tracks.size(); ++b) {
             auto &ta = tracks[a], &tb = tracks[b];
@@ -279,12 +291,9 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
     Nm base_top = bar_b_mid + half_cut + g.m2_end;
     Nm emitter_x1 = base_x + half_cut + g.m2_side + g.s2_wide;
     {
-        auto& use = uses["M2.b"];
         Nm margin = g.pad_e.y1 - base_top - g.s2;
         if (margin < 0) throw Unsat({"M2.b"});
-        if (use.places == 0 || margin < use.least) use.least = margin;
-        use.places += 1;
-        use.how = "track";
+        note_margin(uses, "M2.b", margin, "track");
     }
     std::vector<int> c_columns;
     for (auto& h : placement.hbts) {
@@ -347,8 +356,8 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         return std::pair{h.x + std::min({base_x - half_cut - g.m2_side, g.pad_e.x1, c_mid_x - c_half}),
                          h.x + std::max({g.pad_e.x2, c_mid_x + c_half})};
     };
-    for (auto& [net, chans] : reach) {
-        int low = *chans.begin(), high = *chans.rbegin();
+    for (auto& [net, reached] : reach) {
+        int low = *reached.begin(), high = *reached.rbegin();
         for (int r = low; r < high; ++r) {
             auto& below = tracks[track_of.at({net, r})];
             double amps = through_current(net, r);
@@ -359,8 +368,8 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
             width = (width + 9) / 10 * 10;
             z3::expr column = model.integer("through_" + net);
             z3::expr x = column * static_cast<int>(pitch2);
-            model.need("template.edge", x - num(width / 2 + g.edge));
-            model.need("template.edge", num(W - g.edge - width / 2) - x);
+            model.edge(g, x - num(width / 2 + g.edge));
+            model.edge(g, num(W - g.edge - width / 2) - x);
             for (auto& h : placement.hbts) {
                 if (h.row != r) continue;
                 auto [left, right] = hbt_metal2(h);
@@ -381,7 +390,7 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         z3::expr column, channel, low, high, cross;
     };
     std::vector<Pin> pins;
-    for (auto& net : topo.signal_pins) {
+    for (auto& net : topo.signal_pins()) {
         if (!reach.count(net)) throw InputError(variant.name + ": pin " + net + " has no terminal");
         Pin pin{net, model.integer("pin_" + net), model.integer("pin_channel_" + net), model.grid("pin_low_" + net),
                 model.grid("pin_high_" + net), model.integer("pin_cross_" + net)};
@@ -389,8 +398,8 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         model.fact("layout", pin.channel >= low && pin.channel <= high);
         z3::expr x = pin.column * static_cast<int>(pitch2);
         Nm half = g.w2 / 2;
-        model.need("template.edge", x - num(half + g.edge));
-        model.need("template.edge", num(W - g.edge - half) - x);
+        model.edge(g, x - num(half + g.edge));
+        model.edge(g, num(W - g.edge - half) - x);
         Nm via_half = half_cut + g.m2_end;
         model.fact("template.pin", pin.low + num(via_half) <= pin.cross * static_cast<int>(pitch1));
         model.fact("template.pin", (pin.cross + 1) * static_cast<int>(pitch1) + num(via_half) <= pin.high);
@@ -443,9 +452,10 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
         }
     }
 
-    // Metal2 pieces of different nets: apart in x or in y. M2.e needs a wide
-    // piece and a parallel run over 1 um: pieces side by side run in y; end to end
-    // they run along their overlap in x, which is known only when both x are fixed.
+    // Metal2 pieces of different nets, apart in x or in y
+    // M2.e applies to a wide piece with a parallel run over 1 um. Side by side
+    // the run is along y. End to end it is the overlap in x, which is known only
+    // when both pieces have a fixed x.
     Nm run = 1000;
     for (size_t a = 0; a < pieces.size(); ++a)
         for (size_t b = a + 1; b < pieces.size(); ++b) {
@@ -581,13 +591,8 @@ Plan route(const Variant& variant, const Geometry& g, const Placement& placement
     plan.labels.push_back({"Metal1", "GND", W / 2, H - g.rail / 2});
     plan.labels.push_back({"Metal1", "VEE", W / 2, g.rail / 2});
 
-    // rows drawn at the rule: report the fixed ones
-    auto fixed = [&](const std::string& rule, Nm margin) {
-        auto& use = uses[rule];
-        if (use.places == 0 || margin < use.least) use.least = margin;
-        use.places += 1;
-        if (use.how.empty()) use.how = "drawn";
-    };
+    // fixed rows of the drawing
+    auto fixed = [&](const std::string& rule, Nm margin) { note_margin(uses, rule, margin, "drawn"); };
     bool narrow = false;
     for (auto& t : tracks) narrow = narrow || t.tracks == 1;
     if (narrow) fixed("M1.a", 0);

@@ -16,6 +16,11 @@ CDL and Verilog under `build/`. It ends with a table of variants and areas. `mak
 runs pytest on the generator, the drawing and the templates, then the sign-off. It passes
 only on SIGNOFF PASS, or on SIGNOFF OPEN with every open item in `signoff/pending`.
 
+Three probes are run by hand and are not part of the tests. `make review` runs the
+schematic decks of `benches/review` that the design review quotes. `make abutment-probe`
+runs the kit's DRC on every tile beside itself and the others, mirrored and in flipped
+rows. `make pitch-probe` runs it on two HBTs at a range of row and column pitches.
+
 ## Tools
 
 The project needs these on the machine: `signoff` (the sign-off; only its last line

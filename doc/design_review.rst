@@ -1,10 +1,10 @@
 Design review
 =============
 
-Each finding of the design review of the architecture (round 1, R1 to R13), each case
-of the second plan review that held for the plan (C1 to C5), each finding of the review
-of the plan changes made with the first cell (V1 to V10) and each repair from the review
-of the first cell (F1 to F11) has a row here. A row gives the failing case, how severe it
+Each finding of the design review of the architecture (round 1, R1 to R13, and round 2,
+R14 to R21), each case of the second plan review that held for the plan (C1 to C5), each
+finding of the review of the plan changes made with the first cell (V1 to V10) and each
+repair from the review of the first cell (F1 to F12) has a row here. A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -42,8 +42,11 @@ where a check or budget would be wrong, low where only a report would be.
      - High
      - Circuit C stated with net names (P1 on X, X_N; P2 on Y, Y_N; S1 bases on X, X_N,
        collectors on Y, Y_N; S2 the reverse), as the study's section IV.B describes it.
-     - Not built yet: LVS of cml_lat_dup and the fault ``dup_bases_own``
-       (``library:cell:cml_lat_dup``, ``library:fault:dup_bases_own``).
+       ``cells/cml_lat_dup.cdl.in`` states this wiring, and the generator's circuit C
+       stage builds it from one collector side.
+     - The lvs check of ``signoff run signoff/gleam.toml`` on both cml_lat_dup variants,
+       and the fault ``dup_bases_own`` (storage bases on their own collectors in the
+       generator only), which fails lvs on cml_lat_dup_nx1_i0p5.
    * - R4
      - A rule value moved just past its limit is absorbed by the track grid and the run
        passes silently.
@@ -111,6 +114,66 @@ where a check or budget would be wrong, low where only a report would be.
      - ``char/`` in make, Liberty under ``[[rebuilt]]``.
      - LEF is under ``[[rebuilt]]`` (rebuilt check). Not built yet: Liberty, the liberty
        and arcs checks (``library:view:liberty``).
+   * - R14
+     - One z3 model over a whole cell does not scale past one tail: a 14-HBT circuit A
+       flip-flop took 95 s at 0.5 mA and ended unsat at 1.5 mA.
+     - High
+     - Cells are built from stages, each placed and tracked alone in a sub-tile, side by
+       side in one tile, joined on Metal3 by one small model. The ring of each drive is
+       fixed before the stages, so a stage solves only its rows and columns. A stage is
+       solved once per run for each set of pins and links that uses it.
+     - gleam-gen time per variant in ``doc/budgets.rst``, every variant under 10 s.
+       cml_lat_dup is generated in CI. Not built yet: cml_dff_dup
+       (``library:cell:cml_dff_dup``).
+   * - R15
+     - Stages split by tail put X and Y collectors side by side, one pitch (6.7 um) apart
+       when mirrored.
+     - High
+     - Circuit C's stage type holds the pass and storage pairs that collect on one side
+       with one clock pair and tail, so no HBT collecting on X stands in the stage of one
+       collecting on Y.
+     - The stage type in ``gen/src/topology.cpp`` and the lvs check of cml_lat_dup. Not
+       built yet: ``study/pair_spacing.py`` with a limit from the thesis
+       (``library:case:dup_pair_distance``).
+   * - R16
+     - Inter-stage tracks may put X beside Y, coupling about 6 fF into a 25 fF node.
+     - High
+     - The Metal3 model between stages keeps a free track between Q and Y and between
+       Q_N and Y_N wherever their spans meet.
+     - ``checks/storage_tracks.py`` on the plans of both cml_lat_dup variants
+       (``tests/test_storage_tracks.py``), with cases just either side of one pitch. The
+       planted case (``tests/faults/storage_tracks_apart.patch``) leaves the nets apart
+       anyway and is a listed miss (``library:case:storage_tracks_planted``). Not built
+       yet: extracted C(X, Y) in ``doc/upset.rst`` (``library:case:storage_coupling``).
+   * - R17
+     - The 'tool:' row for GND as primary power would hide the whole Liberty pins item.
+     - High
+     - The project's own check stands in for everything the item judges.
+     - Not built yet: ``library:view:liberty``.
+   * - R18
+     - Liberty leakage would be charged the bias current of the fixture.
+     - Medium
+     - The fixture draws from its own source where signoff allows, or leakage is declared
+       in ``[models] differs`` and checked against the tails' count x Itail x vdd.
+     - Not built yet: ``library:view:liberty``.
+   * - R19
+     - Pin access counts a Via2 site on the VBT track.
+     - Medium
+     - Pins cross two Metal3 tracks other than VBT's, and the Metal3 tracks between
+       stages keep both crossings of every pin free.
+     - The generator's pin and link models. Not built yet: ``checks/pin_access.py``
+       (``library:check:pin_access``).
+   * - R20
+     - VBT joined by abutment fails OpenROAD's detailed route as a signal net.
+     - Medium
+     - VBT is a special net of the demonstrator.
+     - Not built yet: ``library:use:demonstrator``.
+   * - R21
+     - Upset is not monotonic in charge, and 2 pC strikes do not converge.
+     - Medium
+     - A log grid up from 1 fC, then bisection, with a limited source whose charge is
+       reported.
+     - Not built yet: ``library:spec:upset``.
    * - C1
      - Cells of different drives on one VBT miss their swing: with one V_RE of 0.5 V for
        every drive, a 1.5 mA cell on a 0.5 mA reference bias draws too little current.
@@ -136,9 +199,11 @@ where a check or budget would be wrong, low where only a report would be.
      - The placer may put an S2 HBT collecting on X beside an S1 HBT collecting on Y, so
        one ion pulls both storage nodes down.
      - High
-     - A least distance between HBTs collecting on matching X and Y nodes of cml_lat_dup,
-       from the thesis's track data, and two-node strikes in the study.
-     - Not built yet: ``library:case:dup_pair_distance``.
+     - Circuit C's stages follow the collector side (R15), so the HBTs collecting on X
+       and on Y stand in different stages. A least distance between them from the
+       thesis's track data, and two-node strikes in the study.
+     - The stage type of cml_lat_dup. Not built yet: the distance check and the
+       two-node strikes (``library:case:dup_pair_distance``).
    * - C4
      - Swing, delay and toggle rows had no stated output load. Schematic run
        ``benches/review/output_load.sp`` (``make review``, transparent latch, 6 Gbit/s):
@@ -331,3 +396,14 @@ where a check or budget would be wrong, low where only a report would be.
      - Medium
      - Every drawing runs with a temp folder of its own.
      - The Makefile's drawing rule under ``make -j``.
+   * - F12
+     - The lost_spacing patch, the planted circuit A wiring and the planted D swap need
+       the new generator's lines.
+     - Low
+     - ``lost_spacing`` drops the channel's lower spacing in the stage router,
+       ``dup_bases_own`` changes only the circuit C stage, and ``dup_d_swapped`` swaps D
+       and D_N at P2 in the topology and the CDL. Under the planted circuit A wiring the
+       1.5 mA stage B does not route within 8 placements, so that fault rebuilds the
+       0.5 mA variant only.
+     - The faults check: lost_spacing fails drc on all four variants, dup_bases_own
+       fails lvs and dup_d_swapped fails logic on cml_lat_dup_nx1_i0p5.

@@ -4,7 +4,7 @@ import sys
 
 import pya
 
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "pSD": (14, 0)}
+LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Via2": (29, 0), "pSD": (14, 0)}
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 NUMBERS = {"Nx", "vn_columns", "vn_rows"}

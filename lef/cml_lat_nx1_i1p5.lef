@@ -14,7 +14,7 @@ MACRO cml_lat_nx1_i1p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.540 11.615 20.740 12.335 ;
+        RECT 1.820 12.445 2.020 13.165 ;
     END
   END D
   PIN D_N
@@ -22,7 +22,7 @@ MACRO cml_lat_nx1_i1p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.340 14.125 13.540 14.845 ;
+        RECT 10.460 14.545 10.660 15.265 ;
     END
   END D_N
   PIN CK
@@ -30,7 +30,7 @@ MACRO cml_lat_nx1_i1p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 16.220 6.985 16.420 7.705 ;
+        RECT 7.580 6.985 7.780 7.705 ;
     END
   END CK
   PIN CK_N
@@ -38,7 +38,7 @@ MACRO cml_lat_nx1_i1p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.580 6.950 7.780 7.705 ;
+        RECT 16.220 6.985 16.420 7.705 ;
     END
   END CK_N
   PIN Q
@@ -46,7 +46,7 @@ MACRO cml_lat_nx1_i1p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.100 18.560 7.300 20.080 ;
+        RECT 16.220 20.660 16.420 22.405 ;
     END
   END Q
   PIN Q_N
@@ -54,7 +54,7 @@ MACRO cml_lat_nx1_i1p5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.700 14.555 4.900 15.275 ;
+        RECT 16.700 14.545 16.900 15.265 ;
     END
   END Q_N
   PIN VBT
@@ -85,175 +85,171 @@ MACRO cml_lat_nx1_i1p5
   END VEE
   OBS
       LAYER Metal1 ;
-        RECT 0.200 4.625 25.240 5.125 ;
-        RECT 0.200 22.560 25.240 23.060 ;
-        RECT 0.200 0.000 0.700 23.060 ;
-        RECT 24.740 0.000 25.240 23.060 ;
-        RECT 13.935 7.480 16.425 7.640 ;
+        RECT 0.200 4.340 25.240 4.840 ;
+        RECT 0.200 22.755 25.240 23.255 ;
+        RECT 0.200 0.000 0.700 23.255 ;
+        RECT 24.740 0.000 25.240 23.255 ;
         RECT 7.575 7.480 8.425 7.640 ;
-        RECT 19.735 12.100 20.745 12.260 ;
-        RECT 13.335 14.620 14.225 14.780 ;
+        RECT 15.675 7.480 16.425 7.640 ;
+        RECT 1.815 12.940 2.625 13.100 ;
+        RECT 9.875 15.040 10.665 15.200 ;
         RECT 3.400 5.800 3.690 7.640 ;
-        RECT 14.920 12.520 21.090 14.360 ;
-        RECT 3.400 12.940 9.410 14.780 ;
-        RECT 6.575 5.380 15.290 7.220 ;
-        RECT 3.205 10.840 6.865 12.680 ;
-        RECT 7.535 15.040 8.425 15.200 ;
-        RECT 3.205 18.400 15.095 20.240 ;
-        RECT 2.335 15.040 6.865 15.200 ;
-        RECT 2.320 20.500 20.895 22.340 ;
-        RECT 19.825 17.940 21.675 18.180 ;
-        RECT 19.775 15.670 21.725 15.910 ;
-        RECT 20.400 16.145 21.100 17.700 ;
-        RECT 19.990 17.955 21.510 18.165 ;
-        RECT 19.775 15.645 19.985 15.935 ;
-        RECT 14.025 17.940 15.875 18.180 ;
-        RECT 13.975 15.670 15.925 15.910 ;
-        RECT 14.600 16.145 15.300 17.700 ;
-        RECT 14.190 17.955 15.710 18.165 ;
-        RECT 13.975 15.645 14.185 15.935 ;
-        RECT 8.225 17.940 10.075 18.180 ;
-        RECT 8.175 15.670 10.125 15.910 ;
-        RECT 8.800 16.145 9.500 17.700 ;
-        RECT 8.390 17.955 9.910 18.165 ;
-        RECT 8.175 15.645 8.385 15.935 ;
+        RECT 3.400 12.940 9.180 14.780 ;
+        RECT 14.920 10.840 20.695 12.680 ;
+        RECT 5.135 5.380 14.895 7.220 ;
+        RECT 3.205 10.840 5.425 12.680 ;
+        RECT 12.815 14.620 14.225 14.780 ;
+        RECT 8.495 20.500 20.895 22.340 ;
+        RECT 13.295 15.040 21.765 15.200 ;
+        RECT 3.195 18.400 15.095 20.240 ;
         RECT 2.425 17.940 4.275 18.180 ;
         RECT 2.375 15.670 4.325 15.910 ;
         RECT 3.000 16.145 3.700 17.700 ;
         RECT 2.590 17.955 4.110 18.165 ;
         RECT 2.375 15.645 2.585 15.935 ;
-        RECT 14.025 10.380 15.875 10.620 ;
-        RECT 13.975 8.110 15.925 8.350 ;
-        RECT 14.600 8.585 15.300 10.140 ;
-        RECT 14.190 10.395 15.710 10.605 ;
-        RECT 13.975 8.085 14.185 8.375 ;
-        RECT 8.225 10.380 10.075 10.620 ;
-        RECT 8.175 8.110 10.125 8.350 ;
-        RECT 8.800 8.585 9.500 10.140 ;
-        RECT 8.390 10.395 9.910 10.605 ;
-        RECT 8.175 8.085 8.385 8.375 ;
-        RECT 2.425 10.380 4.275 10.620 ;
-        RECT 2.375 8.110 4.325 8.350 ;
-        RECT 3.000 8.585 3.700 10.140 ;
-        RECT 2.590 10.395 4.110 10.605 ;
-        RECT 2.375 8.085 2.585 8.375 ;
-        RECT 4.355 23.750 6.315 24.050 ;
-        RECT 4.575 23.795 6.095 24.005 ;
-        RECT 1.485 23.750 3.445 24.050 ;
-        RECT 1.705 23.795 3.225 24.005 ;
-        RECT 2.600 3.635 4.560 3.935 ;
-        RECT 2.820 3.680 4.340 3.890 ;
-        RECT 20.645 20.660 20.855 22.180 ;
-        RECT 19.775 12.035 19.985 12.325 ;
-        RECT 20.840 12.680 21.050 14.200 ;
+        RECT 8.225 17.940 10.075 18.180 ;
+        RECT 8.175 15.670 10.125 15.910 ;
+        RECT 8.800 16.145 9.500 17.700 ;
+        RECT 8.390 17.955 9.910 18.165 ;
+        RECT 9.915 15.645 10.125 15.935 ;
+        RECT 14.025 17.940 15.875 18.180 ;
+        RECT 13.975 15.670 15.925 15.910 ;
+        RECT 14.600 16.145 15.300 17.700 ;
+        RECT 14.190 17.955 15.710 18.165 ;
+        RECT 13.975 15.645 14.185 15.935 ;
+        RECT 19.825 17.940 21.675 18.180 ;
+        RECT 19.775 15.670 21.725 15.910 ;
+        RECT 20.400 16.145 21.100 17.700 ;
+        RECT 19.990 17.955 21.510 18.165 ;
+        RECT 21.515 15.645 21.725 15.935 ;
+        RECT 8.225 10.180 10.075 10.420 ;
+        RECT 8.175 7.910 10.125 8.150 ;
+        RECT 8.800 8.385 9.500 9.940 ;
+        RECT 8.390 10.195 9.910 10.405 ;
+        RECT 8.175 7.885 8.385 8.175 ;
+        RECT 14.025 10.180 15.875 10.420 ;
+        RECT 13.975 7.910 15.925 8.150 ;
+        RECT 14.600 8.385 15.300 9.940 ;
+        RECT 14.190 10.195 15.710 10.405 ;
+        RECT 15.715 7.885 15.925 8.175 ;
+        RECT 2.425 10.180 4.275 10.420 ;
+        RECT 2.375 7.910 4.325 8.150 ;
+        RECT 3.000 8.385 3.700 9.940 ;
+        RECT 2.590 10.195 4.110 10.405 ;
+        RECT 2.375 7.885 2.585 8.175 ;
+        RECT 7.155 23.945 9.115 24.245 ;
+        RECT 7.375 23.990 8.895 24.200 ;
+        RECT 2.355 23.960 4.315 24.260 ;
+        RECT 2.575 24.005 4.095 24.215 ;
+        RECT 2.600 3.350 4.560 3.650 ;
+        RECT 2.820 3.395 4.340 3.605 ;
+        RECT 3.235 18.560 3.445 20.080 ;
+        RECT 2.375 12.875 2.585 13.165 ;
+        RECT 3.440 13.100 3.650 14.620 ;
+        RECT 8.535 20.660 8.745 22.180 ;
+        RECT 9.915 14.975 10.125 15.265 ;
+        RECT 8.930 13.100 9.140 14.620 ;
         RECT 14.845 18.560 15.055 20.080 ;
         RECT 13.975 14.555 14.185 14.845 ;
-        RECT 14.960 12.680 15.170 14.200 ;
-        RECT 9.045 20.660 9.255 22.180 ;
-        RECT 8.175 14.975 8.385 15.265 ;
-        RECT 9.160 13.100 9.370 14.620 ;
-        RECT 3.245 18.560 3.455 20.080 ;
-        RECT 2.375 14.975 2.585 15.265 ;
-        RECT 3.440 13.100 3.650 14.620 ;
-        RECT 13.975 7.415 14.185 7.705 ;
-        RECT 15.040 5.540 15.250 7.060 ;
+        RECT 14.960 11.000 15.170 12.520 ;
+        RECT 20.645 20.660 20.855 22.180 ;
+        RECT 21.515 14.975 21.725 15.265 ;
+        RECT 20.445 11.000 20.655 12.520 ;
         RECT 8.175 7.415 8.385 7.705 ;
         RECT 9.240 5.540 9.450 7.060 ;
+        RECT 15.715 7.415 15.925 7.705 ;
+        RECT 14.645 5.540 14.855 7.060 ;
         RECT 3.245 11.000 3.455 12.520 ;
         RECT 3.440 5.960 3.650 7.480 ;
-        RECT 5.230 18.560 5.440 20.080 ;
-        RECT 2.360 20.660 2.570 22.180 ;
-        RECT 6.615 5.540 6.825 7.060 ;
-        RECT 6.615 11.000 6.825 12.520 ;
-        RECT 7.575 14.975 7.785 15.265 ;
-        RECT 7.575 18.560 7.785 20.080 ;
-        RECT 6.615 14.975 6.825 15.265 ;
-        RECT 6.615 20.660 6.825 22.180 ;
-        RECT 20.535 12.035 20.745 12.325 ;
-        RECT 13.335 14.555 13.545 14.845 ;
-        RECT 16.215 7.415 16.425 7.705 ;
+        RECT 5.175 5.540 5.385 7.060 ;
+        RECT 5.175 11.000 5.385 12.520 ;
+        RECT 12.855 14.555 13.065 14.845 ;
+        RECT 12.855 20.660 13.065 22.180 ;
+        RECT 13.335 14.975 13.545 15.265 ;
+        RECT 13.335 18.560 13.545 20.080 ;
         RECT 7.575 7.415 7.785 7.705 ;
-        RECT 7.095 18.560 7.305 20.080 ;
-        RECT 4.695 14.975 4.905 15.265 ;
+        RECT 16.215 7.415 16.425 7.705 ;
+        RECT 1.815 12.875 2.025 13.165 ;
+        RECT 10.455 14.975 10.665 15.265 ;
+        RECT 16.215 20.660 16.425 22.180 ;
+        RECT 16.695 14.975 16.905 15.265 ;
       LAYER Metal2 ;
-        RECT 19.990 17.960 21.510 22.180 ;
-        RECT 19.780 12.035 19.980 15.935 ;
-        RECT 20.220 12.680 21.675 16.345 ;
+        RECT 2.590 17.960 4.110 20.080 ;
+        RECT 2.380 12.875 2.580 15.935 ;
+        RECT 2.820 13.100 4.275 16.345 ;
+        RECT 8.390 17.960 9.910 22.180 ;
+        RECT 9.920 14.975 10.120 15.935 ;
+        RECT 8.225 13.100 9.680 16.345 ;
         RECT 14.190 17.960 15.710 20.080 ;
         RECT 13.980 14.555 14.180 15.935 ;
-        RECT 14.420 12.680 15.875 16.345 ;
-        RECT 8.390 17.960 9.910 22.180 ;
-        RECT 8.180 14.975 8.380 15.935 ;
-        RECT 8.620 13.100 10.075 16.345 ;
-        RECT 2.590 17.960 4.110 20.080 ;
-        RECT 2.380 14.975 2.580 15.935 ;
-        RECT 2.820 13.100 4.275 16.345 ;
-        RECT 14.190 10.400 15.710 14.200 ;
-        RECT 13.980 7.415 14.180 8.375 ;
-        RECT 14.420 5.540 15.875 8.785 ;
-        RECT 8.390 10.400 9.910 14.620 ;
-        RECT 8.180 7.415 8.380 8.375 ;
-        RECT 8.620 5.540 10.075 8.785 ;
-        RECT 2.590 10.400 4.110 12.520 ;
-        RECT 2.380 5.735 2.580 8.375 ;
-        RECT 2.820 5.960 4.275 8.785 ;
-        RECT 4.575 18.560 6.095 24.000 ;
-        RECT 1.705 20.660 3.225 24.000 ;
-        RECT 2.820 3.685 4.340 7.480 ;
-        RECT 6.345 5.540 7.095 12.520 ;
-        RECT 7.580 14.975 7.780 20.080 ;
-        RECT 6.620 14.975 6.820 22.180 ;
-        RECT 19.825 16.145 21.675 17.700 ;
-        RECT 19.990 17.960 21.510 18.160 ;
-        RECT 19.780 15.645 19.980 15.935 ;
-        RECT 14.025 16.145 15.875 17.700 ;
-        RECT 14.190 17.960 15.710 18.160 ;
-        RECT 13.980 15.645 14.180 15.935 ;
-        RECT 8.225 16.145 10.075 17.700 ;
-        RECT 8.390 17.960 9.910 18.160 ;
-        RECT 8.180 15.645 8.380 15.935 ;
+        RECT 14.420 11.000 15.875 16.345 ;
+        RECT 19.990 17.960 21.510 22.180 ;
+        RECT 21.520 14.975 21.720 15.935 ;
+        RECT 19.825 11.000 21.280 16.345 ;
+        RECT 8.390 10.200 9.910 14.620 ;
+        RECT 8.180 7.415 8.380 8.175 ;
+        RECT 8.620 5.540 10.075 8.585 ;
+        RECT 14.190 10.200 15.710 12.520 ;
+        RECT 15.720 7.415 15.920 8.175 ;
+        RECT 14.025 5.540 15.480 8.585 ;
+        RECT 2.590 10.200 4.110 12.520 ;
+        RECT 2.380 5.735 2.580 8.175 ;
+        RECT 2.820 5.960 4.275 8.585 ;
+        RECT 7.375 20.660 8.895 24.195 ;
+        RECT 2.575 18.560 4.095 24.210 ;
+        RECT 2.820 3.400 4.340 7.480 ;
+        RECT 4.905 5.540 5.655 12.520 ;
+        RECT 12.860 14.555 13.060 22.180 ;
+        RECT 13.340 14.975 13.540 20.080 ;
         RECT 2.425 16.145 4.275 17.700 ;
         RECT 2.590 17.960 4.110 18.160 ;
         RECT 2.380 15.645 2.580 15.935 ;
-        RECT 14.025 8.585 15.875 10.140 ;
-        RECT 14.190 10.400 15.710 10.600 ;
-        RECT 13.980 8.085 14.180 8.375 ;
-        RECT 8.225 8.585 10.075 10.140 ;
-        RECT 8.390 10.400 9.910 10.600 ;
-        RECT 8.180 8.085 8.380 8.375 ;
-        RECT 2.425 8.585 4.275 10.140 ;
-        RECT 2.590 10.400 4.110 10.600 ;
-        RECT 2.380 8.085 2.580 8.375 ;
+        RECT 8.225 16.145 10.075 17.700 ;
+        RECT 8.390 17.960 9.910 18.160 ;
+        RECT 9.920 15.645 10.120 15.935 ;
+        RECT 14.025 16.145 15.875 17.700 ;
+        RECT 14.190 17.960 15.710 18.160 ;
+        RECT 13.980 15.645 14.180 15.935 ;
+        RECT 19.825 16.145 21.675 17.700 ;
+        RECT 19.990 17.960 21.510 18.160 ;
+        RECT 21.520 15.645 21.720 15.935 ;
+        RECT 8.225 8.385 10.075 9.940 ;
+        RECT 8.390 10.200 9.910 10.400 ;
+        RECT 8.180 7.885 8.380 8.175 ;
+        RECT 14.025 8.385 15.875 9.940 ;
+        RECT 14.190 10.200 15.710 10.400 ;
+        RECT 15.720 7.885 15.920 8.175 ;
+        RECT 2.425 8.385 4.275 9.940 ;
+        RECT 2.590 10.200 4.110 10.400 ;
+        RECT 2.380 7.885 2.580 8.175 ;
         RECT 2.380 5.735 2.580 6.025 ;
-        RECT 4.575 23.800 6.095 24.000 ;
-        RECT 1.705 23.800 3.225 24.000 ;
-        RECT 2.820 3.685 4.340 3.885 ;
-        RECT 20.650 20.660 20.850 22.180 ;
-        RECT 19.780 12.035 19.980 12.325 ;
-        RECT 20.845 12.680 21.045 14.200 ;
+        RECT 7.375 23.995 8.895 24.195 ;
+        RECT 2.575 24.010 4.095 24.210 ;
+        RECT 2.820 3.400 4.340 3.600 ;
+        RECT 3.240 18.560 3.440 20.080 ;
+        RECT 2.380 12.875 2.580 13.165 ;
+        RECT 3.445 13.100 3.645 14.620 ;
+        RECT 8.540 20.660 8.740 22.180 ;
+        RECT 9.920 14.975 10.120 15.265 ;
+        RECT 8.935 13.100 9.135 14.620 ;
         RECT 14.850 18.560 15.050 20.080 ;
         RECT 13.980 14.555 14.180 14.845 ;
-        RECT 14.965 12.680 15.165 14.200 ;
-        RECT 9.050 20.660 9.250 22.180 ;
-        RECT 8.180 14.975 8.380 15.265 ;
-        RECT 9.165 13.100 9.365 14.620 ;
-        RECT 3.250 18.560 3.450 20.080 ;
-        RECT 2.380 14.975 2.580 15.265 ;
-        RECT 3.445 13.100 3.645 14.620 ;
-        RECT 13.980 7.415 14.180 7.705 ;
-        RECT 15.045 5.540 15.245 7.060 ;
+        RECT 14.965 11.000 15.165 12.520 ;
+        RECT 20.650 20.660 20.850 22.180 ;
+        RECT 21.520 14.975 21.720 15.265 ;
+        RECT 20.450 11.000 20.650 12.520 ;
         RECT 8.180 7.415 8.380 7.705 ;
         RECT 9.245 5.540 9.445 7.060 ;
+        RECT 15.720 7.415 15.920 7.705 ;
+        RECT 14.650 5.540 14.850 7.060 ;
         RECT 3.250 11.000 3.450 12.520 ;
         RECT 3.445 5.960 3.645 7.480 ;
-        RECT 5.235 18.560 5.435 20.080 ;
-        RECT 2.365 20.660 2.565 22.180 ;
-        RECT 6.620 5.540 6.820 7.060 ;
-        RECT 6.620 11.000 6.820 12.520 ;
-        RECT 7.580 14.975 7.780 15.265 ;
-        RECT 7.580 18.560 7.780 20.080 ;
-        RECT 6.620 14.975 6.820 15.265 ;
-        RECT 6.620 20.660 6.820 22.180 ;
+        RECT 5.180 5.540 5.380 7.060 ;
+        RECT 5.180 11.000 5.380 12.520 ;
+        RECT 12.860 14.555 13.060 14.845 ;
+        RECT 12.860 20.660 13.060 22.180 ;
+        RECT 13.340 14.975 13.540 15.265 ;
+        RECT 13.340 18.560 13.540 20.080 ;
       LAYER Metal3 ;
         RECT 2.380 5.735 2.580 6.025 ;
   END

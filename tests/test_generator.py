@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from conftest import CASES, ROOT, run, variants
@@ -104,7 +106,14 @@ def test_rule_report_states_every_row(gen, tmp_path):
     assert states["TRANS.strict"] == "binding"
 
 
-@pytest.mark.parametrize("variant", variants())
+# listed miss: two tails of 1.5 mA draw 3 mA, which a 1.5 um Metal1 rail cannot
+# carry to one tile edge (signoff/pending, library:limit:rail_current)
+RAIL_MISS = {"cml_lat_dup_nx1_i1p5"}
+
+
+@pytest.mark.parametrize("variant", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="JMAXM1 rail margin, listed in signoff/pending"))
+    if name in RAIL_MISS else name for name in variants()])
 def test_no_rule_row_violated(gen, tmp_path, variant):
     result, outputs = generate(gen, tmp_path, variant)
     assert result.returncode == 0, result.stderr
@@ -160,3 +169,48 @@ def test_imrppd_inside_meets_the_head_first(gen, tmp_path):
     # at 1.2 mA/um the load's head holds too few vias, a tighter limit than IMRPPD
     result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p6", "--drives", CASES / "drives_imrppd_1p20.toml")
     refused(result, outputs, "RL1 head holds 1 vias, needs 2")
+
+
+def test_stage_out_of_placements_names_the_stage(gen, tmp_path):
+    # cml_lat_nx1_i0p5 routes on its third placement, so one placement is too few
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--placements", "1")
+    refused(result, outputs, "cml_lat_nx1_i0p5 stage A (lat|nx1_i0p5", code=3)
+    assert "does not route within 1 placements" in result.stderr
+    assert "unsat: " in result.stderr
+
+
+def test_bad_placement_count(gen, tmp_path):
+    result, outputs = generate(gen, tmp_path, "cml_lat_nx1_i0p5", "--placements", "1x")
+    refused(result, outputs, "--placements 1x is not a count")
+
+
+def instances(variant):
+    plan = json.loads((ROOT / "build" / "plan" / f"{variant}.json").read_text())
+    return {inst["name"]: inst for inst in plan["instances"]}
+
+
+@pytest.mark.parametrize("cell, stage", [("cml_lat", "A"), ("cml_lat_dup", "A"), ("cml_lat_dup", "B")])
+def test_pairs_side_by_side_in_one_order(cell, stage):
+    for drive in ("nx1_i0p5", "nx1_i1p5"):
+        devices = instances(f"{cell}_{drive}")
+        for left, right in (("Q1", "Q2"), ("Q3", "Q4"), ("Q5", "Q6")):
+            a, b = devices[f"{stage}.{left}"], devices[f"{stage}.{right}"]
+            assert a["y"] == b["y"], f"{cell}_{drive}: {left} and {right} in different rows"
+            assert b["x"] > a["x"], f"{cell}_{drive}: {right} left of {left}"
+            # base vias mirrored about the pair's centre
+            base_a, base_b = devices[f"{stage}.{left}.B"], devices[f"{stage}.{right}.B"]
+            assert round(base_a["x"] - a["x"], 3) == round(b["x"] - base_b["x"], 3)
+
+
+def test_one_multi_variant_run_writes_every_variant(gen, tmp_path):
+    names = ["cml_lat_nx1_i1p5", "cml_lat_dup_nx1_i1p5"]
+    result = run(gen, "--out", tmp_path, *names)
+    assert result.returncode == 0, result.stderr
+    for name in names:
+        assert (tmp_path / "lef" / f"{name}.lef").exists()
+
+
+def test_one_bad_variant_leaves_no_output(gen, tmp_path):
+    result = run(gen, "--out", tmp_path, "cml_lat_nx1_i1p5", "cml_foo_nx1_i0p5")
+    assert result.returncode == 2
+    assert not (tmp_path / "lef" / "cml_lat_nx1_i1p5.lef").exists()

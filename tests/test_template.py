@@ -48,3 +48,13 @@ def test_refuses_garbled_drives(tmp_path):
     result = run("python3", TEMPLATE, "--drives", garbled, "--list")
     assert result.returncode == 2
     assert "cannot read" in result.stderr
+
+
+def test_fills_circuit_c_cdl(tmp_path):
+    result = run("python3", TEMPLATE, "cml_lat_dup_nx1_i0p5", tmp_path)
+    assert result.returncode == 0, result.stderr
+    cdl = (tmp_path / "cdl" / "cml_lat_dup_nx1_i0p5.cdl").read_text()
+    assert ".SUBCKT cml_lat_dup_nx1_i0p5 D D_N CK CK_N Q Q_N VBT GND VEE" in cdl
+    assert "XQS1A Y_N Q NS1 VEE npn13G2 Nx=1" in cdl
+    assert "XRE2 NE2 VEE VEE rppd w=1u l=3.62u b=0" in cdl
+    assert "$" not in cdl

@@ -30,6 +30,7 @@ struct InputError : std::runtime_error {
 // exit 3: the constraints have no solution; names the rules of the unsat core
 struct Unsat : std::runtime_error {
     std::vector<std::string> core;
+    std::string stage;  // the stage that did not solve, where one did not
     explicit Unsat(std::vector<std::string> names);
 };
 
@@ -125,18 +126,36 @@ struct PortDef {
     std::string name, direction, use;
 };
 
+// A stage is one placement group, solved alone in a sub-tile of two HBT rows.
+// Its nets are roles, which each use of the stage maps to nets of the cell.
+struct StageDef {
+    std::string name;
+    std::vector<HbtDef> hbts;
+    std::vector<ResDef> resistors;
+    std::vector<std::pair<std::string, std::string>> pairs;  // symmetric pairs, left device first
+    std::map<std::string, double> current;                   // role -> DC current in units of Itail
+};
+
+struct StageUse {
+    std::string label;  // prefix of the stage's device names in the cell
+    const StageDef* def = nullptr;
+    std::map<std::string, std::string> nets;  // role -> cell net; others are the stage's own
+};
+
 struct Topology {
     std::string cell;
     std::vector<PortDef> ports;  // order of the CDL's .SUBCKT line
-    std::vector<HbtDef> hbts;
-    std::vector<ResDef> resistors;
-    std::map<std::string, double> current;  // net -> DC current in units of Itail
+    std::vector<StageUse> stages;  // left to right
+    // same-polarity storage nets: never on adjacent Metal3 tracks over a common span
+    std::vector<std::pair<std::string, std::string>> apart;
     std::vector<std::string> signal_pins() const;
     const PortDef* port(const std::string& name) const;
+    std::string net(const StageUse& use, const std::string& role) const;
 };
 
 Topology topology(const std::string& cell);
 std::vector<std::string> known_cells();
+const StageDef& stage_def(const std::string& name);
 
 // a variant to generate
 struct Variant {

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <set>
+
 #include <z3++.h>
 
 #include "gleam.hpp"
@@ -63,21 +65,27 @@ struct Geometry {
     Nm cut, cut_pitch, m1_end, m1_side, m2_end, m2_side;
     Nm res_head, res_metal_in, res_metal_out, res_inset, res_implant, res_salblock;
     Nm tap_cont_inset;
-    Nm s1, s1_wide, s2, s2_wide, w1, w2, w3;
+    Nm s1, s1_wide, s2, s2_wide, s3, s3_wide, w1, w2, w3;
 
     static Geometry make(const Rules& rules, const Pcells& pcells, const Library& library, int nx);
     int tracks_for(double current_ma) const;
     Nm wire_height(int tracks) const { return (tracks - 1) * m1_pitch + w1; }
-    int vias_for(double current_ma) const;
+    int vias_for(double current_ma, const std::string& rule = "JMAXVIA1") const;
     int fit(Nm room, Nm enclosure) const;  // via cuts in a row that fit in room
     Nm array(int cuts) const { return cuts * cut + (cuts - 1) * (cut_pitch - cut); }
     Nm base_x() const { return bar_b.x1 + cut / 2 + m1_side; }  // base via, at the base bar's left end
 };
 
+// a via_stack PCell of across x up cuts, turned by 90 degrees where asked, with
+// the metal it draws
+Instance via_instance(const Geometry& g, const std::string& name, const std::string& bottom, const std::string& top,
+                      Nm x, Nm y, int across, int up, bool turned);
+
 // one HBT or resistor as placed
 struct PlacedHbt {
     const HbtDef* def;
     int row = 0, column = 0;
+    bool mirrored = false;  // the right device of a symmetric pair: base via and emitter stub mirrored
     Nm x = 0;
 };
 
@@ -124,15 +132,82 @@ private:
     unsigned budget_;
 };
 
-Placement place(const Variant& variant, const Geometry& geometry, z3::context& context,
+// one stage to solve: its roles drawn as pins, and its roles that reach other
+// stages through Metal3, each by a Metal2 corridor across the ring's inside
+struct StageJob {
+    std::string name;  // for messages
+    const StageDef* def = nullptr;
+    Drive drive;
+    std::set<std::string> pins, links;
+    std::map<std::string, double> link_current;  // role -> current between stages, in units of Itail
+    Nm ring_low = 0, ring_high = 0;
+};
+
+// the vertical stack of a drive: guard ring strips as far out as the resistor
+// bands allow, shared by every stage of the drive
+struct Stack {
+    Nm ring_low = 0, ring_high = 0;
+    Nm corridor_low = 0, corridor_high = 0;  // the Metal2 corridors' span
+};
+
+struct Corridor {
+    std::string role;
+    Nm x = 0, width = 0;  // centre and Metal2 width
+    Nm landing_y = 0;     // centre of its Via1 array on the role's Metal1 track
+    Nm landing_half = 0;  // half height of the Metal2 pad of that array
+    double amps = 0;
+};
+
+// a signal pin's Metal3 crossings, which the inter-stage tracks keep clear
+struct PinSite {
+    std::string role;
+    Nm x = 0;
+    int first_track = 0;  // crosses this Metal3 track and the next
+};
+
+struct StagePlan {
+    Plan plan;  // role nets, in the stage's own coordinates
+    std::vector<Corridor> corridors;
+    std::vector<PinSite> pins;
+};
+
+Placement place(const StageJob& job, const Geometry& geometry, z3::context& context,
                 const std::vector<Placement>& rejected, std::map<std::string, RuleUse>& uses);
 
-Plan route(const Variant& variant, const Geometry& geometry, const Placement& placement, z3::context& context,
-           std::map<std::string, RuleUse> uses);
+StagePlan route(const StageJob& job, const Geometry& geometry, const Placement& placement, z3::context& context,
+                std::map<std::string, RuleUse> uses);
 
-// the tile's vertical stack alone, before any placement: a rule that cannot fit
-// the tile gives its unsat core at once
-void check_template(const Variant& variant, const Geometry& geometry);
+// the vertical stack as solver terms: rows, guard ring strips and resistor bands
+struct Rows {
+    z3::expr y0, y1, ring_low, ring_high;
+    std::vector<z3::expr> res_y;
+    Nm base_pad_low = 0;  // lowest point of the base via pad, from the row
+};
+
+Rows stack_rows(Model& model, z3::context& context, const Geometry& g, const std::vector<PlacedRes>& resistors);
+
+// the drive's stack alone, before any placement: a rule that cannot fit the
+// tile gives its unsat core at once
+Stack solve_stack(const Drive& drive, const Geometry& geometry);
+
+// a stage placed and routed, within a count of placements
+StagePlan solve_stage(const StageJob& job, const Geometry& geometry);
+
+// a net that joins stages, with its corridors in cell coordinates
+struct LinkNet {
+    std::string net;
+    std::vector<Corridor> corridors;
+};
+
+// Metal3 tracks between the corridors of each link net, drawn into the plan
+void route_links(Plan& plan, const Geometry& geometry, const Stack& stack, const Topology& topo,
+                 const std::vector<LinkNet>& links, const std::vector<PinSite>& pins);
+
+extern int placement_attempts;
+
+// the stages side by side, joined on Metal3, with rails, ring and VBT
+Plan assemble(const Variant& variant, const Geometry& geometry, const Stack& stack,
+              std::map<std::string, StagePlan>& solved);
 
 void write_plan_json(const Plan& plan, const std::string& path);
 void write_lef(const Plan& plan, const Variant& variant, const std::string& path);

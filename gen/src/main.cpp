@@ -1,4 +1,6 @@
+#include <chrono>
 #include <cstdio>
+#include <iomanip>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
@@ -11,10 +13,8 @@ using namespace gleam;
 
 namespace {
 
-const int placement_attempts = 8;
-
 void usage() {
-    std::cerr << "usage: gleam-gen [--drives FILE] [--rules FILE] [--pcells FILE] [--out DIR] VARIANT\n"
+    std::cerr << "usage: gleam-gen [--drives FILE] [--rules FILE] [--pcells FILE] [--out DIR] [--placements N] VARIANT...\n"
                  "       VARIANT is <cell>_<drive>, e.g. cml_lat_nx1_i0p5\n";
 }
 
@@ -39,7 +39,8 @@ struct Outputs {
 
 int main(int argc, char** argv) {
     std::string drives = "drives.toml", rules_path = "rules/sg13g2.rules", pcells_path = "rules/sg13g2.pcells";
-    std::string out = "build", name;
+    std::string out = "build";
+    std::vector<std::string> names;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto next = [&]() -> std::string {
@@ -53,67 +54,66 @@ int main(int argc, char** argv) {
         else if (arg == "--rules") rules_path = next();
         else if (arg == "--pcells") pcells_path = next();
         else if (arg == "--out") out = next();
-        else if (!arg.empty() && arg[0] != '-' && name.empty()) name = arg;
+        else if (arg == "--placements") {
+            std::string count = next();
+            if (count.empty() || count.find_first_not_of("0123456789") != std::string::npos || count.size() > 3) {
+                std::cerr << "gleam-gen: --placements " << count << " is not a count\n";
+                return 2;
+            }
+            placement_attempts = std::stoi(count);
+        } else if (!arg.empty() && arg[0] != '-') names.push_back(arg);
         else {
             std::cerr << "gleam-gen: unknown option " << arg << "\n";
             usage();
             return 2;
         }
     }
-    if (name.empty()) {
+    if (names.empty()) {
         usage();
         return 2;
     }
 
+    // every variant is checked before any is solved, and nothing is written
+    // unless all of them solve
     Outputs outputs;
     try {
         auto rules = Rules::read(rules_path);
         auto library = Library::read(drives);
         auto pcells = Pcells::read(pcells_path);
-        auto variant = parse_variant(name, library, rules);
-        auto geometry = Geometry::make(rules, pcells, library, variant.drive.nx);
+        std::vector<Variant> variants;
+        for (auto& name : names) variants.push_back(parse_variant(name, library, rules));
 
-        check_template(variant, geometry);
-        z3::context context;
-        std::vector<Placement> rejected;
-        Plan plan;
-        bool routed = false;
-        std::set<std::string> cores;
-        for (int attempt = 0; attempt < placement_attempts && !routed; ++attempt) {
-            std::map<std::string, RuleUse> uses;
-            auto placement = place(variant, geometry, context, rejected, uses);
-            try {
-                plan = route(variant, geometry, placement, context, uses);
-                routed = true;
-            } catch (const Unsat& unsat) {
-                if (std::getenv("GLEAM_DEBUG")) {
-                    std::cerr << "attempt " << attempt << ":";
-                    for (auto& h : placement.hbts) std::cerr << " " << h.def->name << "@" << h.row << "," << h.column;
-                    for (auto& r : placement.resistors) std::cerr << " " << r.def->name << "@" << fmt_um(r.x);
-                    std::cerr << " core:";
-                    for (auto& rule : unsat.core) std::cerr << " " << rule;
-                    std::cerr << "\n";
-                }
-                cores.insert(unsat.core.begin(), unsat.core.end());
-                rejected.push_back(placement);
-            }
+        std::map<std::string, Stack> stacks;
+        std::map<std::string, StagePlan> solved;
+        std::vector<std::pair<Plan, const Variant*>> plans;
+        for (auto& variant : variants) {
+            auto started = std::chrono::steady_clock::now();
+            auto geometry = Geometry::make(rules, pcells, library, variant.drive.nx);
+            auto stack = stacks.find(variant.drive.name);
+            if (stack == stacks.end()) stack = stacks.emplace(variant.drive.name, solve_stack(variant.drive, geometry)).first;
+            auto plan = assemble(variant, geometry, stack->second, solved);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+            std::cout << "gleam-gen: " << variant.name << " " << fmt_um(plan.width) << " x " << fmt_um(plan.height)
+                      << " um, " << variant.topo.stages.size() << " stage(s), " << std::fixed << std::setprecision(1)
+                      << seconds << " s\n";
+            plans.emplace_back(plan, &variant);
         }
-        if (!routed) throw Unsat({cores.begin(), cores.end()});
 
         fs::create_directories(fs::path(out) / "plan");
         fs::create_directories(fs::path(out) / "lef");
         auto base = fs::path(out);
-        write_plan_json(plan, outputs.add((base / "plan" / (name + ".json")).string()));
-        write_lef(plan, variant, outputs.add((base / "lef" / (name + ".lef")).string()));
-        write_rule_report(plan, rules, outputs.add((base / "plan" / (name + ".rules.txt")).string()));
+        for (auto& [plan, variant] : plans) {
+            write_plan_json(plan, outputs.add((base / "plan" / (variant->name + ".json")).string()));
+            write_lef(plan, *variant, outputs.add((base / "lef" / (variant->name + ".lef")).string()));
+            write_rule_report(plan, rules, outputs.add((base / "plan" / (variant->name + ".rules.txt")).string()));
+        }
         outputs.commit();
-        std::cout << "gleam-gen: " << name << " " << fmt_um(plan.width) << " x " << fmt_um(plan.height) << " um, "
-                  << plan.figures["columns"] << " columns, " << rejected.size() + 1 << " placement(s)\n";
         return 0;
     } catch (const InputError& error) {
         std::cerr << "gleam-gen: " << error.what() << "\n";
         return 2;
     } catch (const Unsat& unsat) {
+        if (!unsat.stage.empty()) std::cerr << "gleam-gen: " << unsat.stage << "\n";
         for (auto& rule : unsat.core) std::cerr << "unsat: " << rule << "\n";
         return 3;
     } catch (const Undecided& undecided) {

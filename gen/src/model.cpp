@@ -59,6 +59,9 @@ Geometry Geometry::make(const Rules& rules, const Pcells& pcells, const Library&
     if (g.m1_end < rules.nm("V1.c1")) throw Unsat({"V1.c1"});
     if (g.m2_side < rules.nm("M2.c")) throw Unsat({"M2.c"});
     if (g.m2_end < rules.nm("M2.c1")) throw Unsat({"M2.c1"});
+    if (g.cut_pitch - g.cut < rules.nm("V2.b")) throw Unsat({"V2.b"});
+    if (g.m2_side < rules.nm("V2.c") || g.m2_side < rules.nm("M3.c")) throw Unsat({"V2.c", "M3.c"});
+    if (g.m2_end < rules.nm("V2.c1") || g.m2_end < rules.nm("M3.c1")) throw Unsat({"V2.c1", "M3.c1"});
 
     g.s1 = rules.nm("M1.b");
     g.s1_wide = rules.nm("M1.e");
@@ -67,6 +70,9 @@ Geometry Geometry::make(const Rules& rules, const Pcells& pcells, const Library&
     g.w1 = rules.nm("M1.a");
     g.w2 = rules.nm("M2.a");
     g.w3 = rules.nm("M3.a");
+    g.s3 = rules.nm("M3.b");
+    g.s3_wide = rules.nm("M3.e");
+    if (g.m1_pitch - g.w3 < g.s3) throw Unsat({"M3.a", "M3.b", "template.metal1_pitch"});
 
     // neighbouring tracks: a narrow wire beside a via pad, and beside a wide wire
     Nm pad_half = g.cut / 2 + g.m1_end;
@@ -103,8 +109,8 @@ int Geometry::tracks_for(double current_ma) const {
     return tracks;
 }
 
-int Geometry::vias_for(double current_ma) const {
-    return std::max(1, static_cast<int>(std::ceil(current_ma / rules->value("JMAXVIA1") - 1e-9)));
+int Geometry::vias_for(double current_ma, const std::string& rule) const {
+    return std::max(1, static_cast<int>(std::ceil(current_ma / rules->value(rule) - 1e-9)));
 }
 
 int Geometry::fit(Nm room, Nm enclosure) const {
@@ -180,8 +186,12 @@ bool Model::solve(const std::vector<z3::expr>& objectives, int steps) {
     if (result == z3::unknown) throw Undecided("solver gave up: " + solver_.reason_unknown());
     best_ = solver_.get_model();
 
-    // each objective in turn by bisection, within a count of checks for each;
-    // a check that runs out of budget ends that objective's search
+    // each objective in turn by bisection, within a count of checks for each
+    // and a tenth of the budget for each check; a check that runs out of budget
+    // ends that objective's search
+    z3::params step_params(context_);
+    step_params.set("rlimit", budget_ / 10);
+    solver_.set(step_params);
     solver_.push();
     for (auto& objective : objectives) {
         Nm high = value(objective), low = 0;
@@ -210,6 +220,9 @@ bool Model::solve(const std::vector<z3::expr>& objectives, int steps) {
         solver_.add(objective <= context_.int_val(static_cast<int64_t>(high)));
     }
     solver_.pop();
+    z3::params full(context_);
+    full.set("rlimit", budget_);
+    solver_.set(full);
     return true;
 }
 
@@ -218,6 +231,26 @@ Nm Model::value(const z3::expr& e) {
     int64_t number = 0;
     if (!result.is_numeral_i64(number)) throw Undecided("no value for " + e.to_string());
     return number;
+}
+
+Instance via_instance(const Geometry& g, const std::string& name, const std::string& bottom, const std::string& top,
+                      Nm x, Nm y, int across, int up, bool turned) {
+    int columns = turned ? up : across, stack_rows = turned ? across : up;
+    Instance v{name, "via_stack", {}, x, y, turned ? 90 : 0, {}};
+    v.params = {{"b_layer", bottom}, {"t_layer", top}, {"vn_columns", std::to_string(columns)},
+                {"vn_rows", std::to_string(stack_rows)}};
+
+    // the PCell puts its end enclosure along its longer side, along x when square
+    bool end_x = (columns >= stack_rows) != turned;
+    Nm half_x = g.array(across) / 2, half_y = g.array(up) / 2;
+    auto pad = [&](Nm end, Nm side) {
+        Nm ex = end_x ? end : side, ey = end_x ? side : end;
+        return Box{x - half_x - ex, y - half_y - ey, x + half_x + ex, y + half_y + ey};
+    };
+    if (bottom == "Metal1") v.metal.push_back({"Metal1", pad(g.m1_end, g.m1_side)});
+    v.metal.push_back({"Metal2", pad(g.m2_end, g.m2_side)});
+    if (top == "Metal3") v.metal.push_back({"Metal3", pad(g.m2_end, g.m2_side)});
+    return v;
 }
 
 void note_margin(std::map<std::string, RuleUse>& uses, const std::string& rule, Nm margin, const std::string& how) {

@@ -13,9 +13,10 @@ const int place_steps = 8;
 
 // HBTs go into columns of a shared-ring grid, two rows; resistors into the
 // bands above and below the ring. Width first, then wire length, then left.
-Placement place(const Variant& variant, const Geometry& g, z3::context& context,
+Placement place(const StageJob& job, const Geometry& g, z3::context& context,
                 const std::vector<Placement>& rejected, std::map<std::string, RuleUse>& uses) {
-    const Topology& topo = variant.topo;
+    const StageDef& topo = *job.def;
+    const Drive& drive = job.drive;
     const Rules& rules = *g.rules;
     Model model(context, place_budget);
     int count = static_cast<int>(topo.hbts.size());
@@ -37,6 +38,17 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
         for (int j = i + 1; j < count; ++j) model.fact("layout", row[i] != row[j] || column[i] != column[j]);
     }
 
+    // symmetric pairs side by side in one row, in the same order at every drive
+    auto index_of = [&](const std::string& name) {
+        for (int i = 0; i < count; ++i)
+            if (topo.hbts[i].name == name) return i;
+        throw InputError("stage " + topo.name + ": no HBT " + name + " for a pair");
+    };
+    for (auto& [left, right] : topo.pairs) {
+        int a = index_of(left), b = index_of(right);
+        model.fact("layout.pairs", row[a] == row[b] && column[b] == column[a] + 1);
+    }
+
     // the left column shares its tie ring with the guard ring's side strip; the
     // right column shares it too, or keeps pSD.b from the strip's pSD
     Nm psd_b = rules.nm("pSD.b");
@@ -54,8 +66,8 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
     std::vector<PlacedRes> placed_res;
     for (auto& res : topo.resistors) {
         PlacedRes placed{&res};
-        placed.w = res.kind == "load" ? variant.drive.rl_w : variant.drive.re_w;
-        placed.l = res.kind == "load" ? variant.drive.rl_l : variant.drive.re_l;
+        placed.w = res.kind == "load" ? drive.rl_w : drive.re_w;
+        placed.l = res.kind == "load" ? drive.rl_l : drive.re_l;
         placed_res.push_back(placed);
         z3::expr left = model.grid("x_" + res.name);
         res_x.push_back(left);
@@ -82,7 +94,7 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
         Nm base_half = g.cut / 2 + g.m2_side;
         for (size_t j = 0; j < topo.resistors.size(); ++j) {
             if (topo.resistors[j].band != Band::Bottom) continue;
-            double amps = variant.drive.itail_ma * topo.current.at(topo.resistors[j].top);
+            double amps = drive.itail_ma * topo.current.at(topo.resistors[j].top);
             Nm half = g.array(g.vias_for(amps)) / 2 + g.m2_end;
             z3::expr centre = res_x[j] + static_cast<int>(placed_res[j].w / 2);
             model.either("M2.e", {centre - static_cast<int>(half + g.s2_wide + base_half) - base,
@@ -148,6 +160,7 @@ Placement place(const Variant& variant, const Geometry& g, z3::context& context,
         hbt.column = static_cast<int>(model.value(column[i]));
         hbt.x = first + hbt.column * g.hbt_pitch_x;
         result.columns = std::max(result.columns, hbt.column + 1);
+        for (auto& [left, right] : topo.pairs) hbt.mirrored = hbt.mirrored || hbt.def->name == right;
         result.hbts.push_back(hbt);
     }
     for (size_t j = 0; j < placed_res.size(); ++j) {

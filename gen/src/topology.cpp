@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <regex>
 
@@ -7,33 +8,95 @@ namespace gleam {
 
 namespace {
 
-// circuit A latch stage: pass pair, cross-coupled storage pair, clock pair, tail
-Topology cml_lat() {
-    Topology t;
-    t.cell = "cml_lat";
-    t.ports = {{"D", "INPUT", "SIGNAL"},   {"D_N", "INPUT", "SIGNAL"}, {"CK", "INPUT", "SIGNAL"},
-               {"CK_N", "INPUT", "SIGNAL"}, {"Q", "OUTPUT", "SIGNAL"},  {"Q_N", "OUTPUT", "SIGNAL"},
-               {"VBT", "INPUT", "ANALOG"},  {"GND", "INOUT", "GROUND"}, {"VEE", "INOUT", "POWER"}};
-    t.hbts = {
-        {"Q1", "Q_N", "D", "NP"},
-        {"Q2", "Q", "D_N", "NP"},
-        {"Q3", "Q_N", "Q", "NS"},
-        {"Q4", "Q", "Q_N", "NS"},
-        {"Q5", "NP", "CK", "NT"},
-        {"Q6", "NS", "CK_N", "NT"},
-        {"Q7", "NT", "VBT", "NE"},
+const std::vector<std::string> rails = {"VBT", "GND", "VEE"};
+
+StageDef make_lat() {
+    StageDef stage;
+    stage.name = "lat";
+    stage.hbts = {
+        {"Q1", "Q_N", "D", "NP"},  {"Q2", "Q", "D_N", "NP"},  // pass pair
+        {"Q3", "Q_N", "Q", "NS"},  {"Q4", "Q", "Q_N", "NS"},  // storage pair, cross-coupled
+        {"Q5", "NP", "CK", "NT"},  {"Q6", "NS", "CK_N", "NT"},  // clock pair
+        {"Q7", "NT", "VBT", "NE"},                              // tail
     };
-    t.resistors = {
+    stage.resistors = {
         {"RL1", "load", "GND", "Q", Band::Top},
         {"RL2", "load", "GND", "Q_N", Band::Top},
         {"RE1", "emitter", "NE", "VEE", Band::Bottom},
     };
-    for (auto net : {"Q", "Q_N", "NP", "NS", "NT", "NE", "GND", "VEE"}) t.current[net] = 1.0;
-    for (auto net : {"D", "D_N", "CK", "CK_N", "VBT"}) t.current[net] = 0.0;
+    stage.pairs = {{"Q1", "Q2"}, {"Q3", "Q4"}, {"Q5", "Q6"}};
+    for (auto net : {"Q", "Q_N", "NP", "NS", "NT", "NE", "GND", "VEE"}) stage.current[net] = 1.0;
+    for (auto net : {"D", "D_N", "CK", "CK_N", "VBT"}) stage.current[net] = 0.0;
+    return stage;
+}
+
+// One collector side of the circuit C latch: the pass pair and the storage pair
+// that collect on X and X_N, with one clock pair and tail. The storage bases
+// come from the other side (Y, Y_N), and the clock pair steers its tail between
+// this side's pass pair (NP) and the other side's storage pair (NSO). NSH is the
+// emitter node of this side's storage pair, fed by the other side's clock pair.
+StageDef make_dup() {
+    StageDef stage;
+    stage.name = "dup";
+    stage.hbts = {
+        {"Q1", "X_N", "D", "NP"},   {"Q2", "X", "D_N", "NP"},   // pass pair
+        {"Q3", "X_N", "Y", "NSH"},  {"Q4", "X", "Y_N", "NSH"},  // storage pair, bases on the other side
+        {"Q5", "NP", "CK", "NT"},   {"Q6", "NSO", "CK_N", "NT"},  // clock pair
+        {"Q7", "NT", "VBT", "NE"},                                // tail
+    };
+    stage.resistors = {
+        {"RL1", "load", "GND", "X", Band::Top},
+        {"RL2", "load", "GND", "X_N", Band::Top},
+        {"RE1", "emitter", "NE", "VEE", Band::Bottom},
+    };
+    stage.pairs = {{"Q1", "Q2"}, {"Q3", "Q4"}, {"Q5", "Q6"}};
+    for (auto net : {"X", "X_N", "NP", "NSH", "NSO", "NT", "NE", "GND", "VEE"}) stage.current[net] = 1.0;
+    for (auto net : {"D", "D_N", "CK", "CK_N", "Y", "Y_N", "VBT"}) stage.current[net] = 0.0;
+    return stage;
+}
+
+const std::vector<PortDef> latch_ports = {
+    {"D", "INPUT", "SIGNAL"},   {"D_N", "INPUT", "SIGNAL"}, {"CK", "INPUT", "SIGNAL"},
+    {"CK_N", "INPUT", "SIGNAL"}, {"Q", "OUTPUT", "SIGNAL"},  {"Q_N", "OUTPUT", "SIGNAL"},
+    {"VBT", "INPUT", "ANALOG"},  {"GND", "INOUT", "GROUND"}, {"VEE", "INOUT", "POWER"}};
+
+std::map<std::string, std::string> same(std::initializer_list<const char*> names) {
+    std::map<std::string, std::string> nets;
+    for (auto name : names) nets[name] = name;
+    return nets;
+}
+
+// circuit A latch stage, transparent while CK = 1
+Topology cml_lat() {
+    Topology t;
+    t.cell = "cml_lat";
+    t.ports = latch_ports;
+    t.stages = {{"A", &stage_def("lat"), same({"D", "D_N", "CK", "CK_N", "Q", "Q_N"})}};
+    return t;
+}
+
+// circuit C latch, two collector sides: X (Q, Q_N) and Y
+Topology cml_lat_dup() {
+    Topology t;
+    t.cell = "cml_lat_dup";
+    t.ports = latch_ports;
+    auto side_x = same({"D", "D_N", "CK", "CK_N"});
+    auto side_y = side_x;
+    side_x.insert({{"X", "Q"}, {"X_N", "Q_N"}, {"Y", "Y"}, {"Y_N", "Y_N"}, {"NSH", "NS2"}, {"NSO", "NS1"}});
+    side_y.insert({{"X", "Y"}, {"X_N", "Y_N"}, {"Y", "Q"}, {"Y_N", "Q_N"}, {"NSH", "NS1"}, {"NSO", "NS2"}});
+    t.stages = {{"A", &stage_def("dup"), side_x}, {"B", &stage_def("dup"), side_y}};
+    t.apart = {{"Q", "Y"}, {"Q_N", "Y_N"}};
     return t;
 }
 
 }  // namespace
+
+const StageDef& stage_def(const std::string& name) {
+    static const std::map<std::string, StageDef> stages = {{"lat", make_lat()}, {"dup", make_dup()}};
+    auto found = stages.find(name);
+    if (found == stages.end()) throw InputError("unknown stage " + name);
+    return found->second;
+}
 
 std::vector<std::string> Topology::signal_pins() const {
     std::vector<std::string> names;
@@ -48,10 +111,17 @@ const PortDef* Topology::port(const std::string& name) const {
     return nullptr;
 }
 
-std::vector<std::string> known_cells() { return {"cml_lat"}; }
+std::string Topology::net(const StageUse& use, const std::string& role) const {
+    if (std::find(rails.begin(), rails.end(), role) != rails.end()) return role;
+    auto found = use.nets.find(role);
+    return found == use.nets.end() ? use.label + "_" + role : found->second;
+}
+
+std::vector<std::string> known_cells() { return {"cml_lat", "cml_lat_dup"}; }
 
 Topology topology(const std::string& cell) {
     if (cell == "cml_lat") return cml_lat();
+    if (cell == "cml_lat_dup") return cml_lat_dup();
     throw InputError("unknown cell " + cell);
 }
 

@@ -32,15 +32,22 @@ libz3 come from the PyPI package z3-solver (5.5.0.0), which CMake finds through
 
 ## Cells
 
-| variant | Nx | Itail | RL | RE | size (um) |
-|---|---|---|---|---|---|
-| cml_lat_nx1_i0p5 | 1 | 0.5 mA | 600 ohm | 1000 ohm | 25.44 x 26.88 |
-| cml_lat_nx1_i1p5 | 1 | 1.5 mA | 200 ohm | 294 ohm | 25.44 x 26.88 |
+| variant | Nx | Itail per tail | tails | HBTs | RL | RE | size (um) | area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| cml_lat_nx1_i0p5 | 1 | 0.5 mA | 1 | 7 | 600 ohm | 1000 ohm | 25.44 x 26.88 | 683.8 |
+| cml_lat_nx1_i1p5 | 1 | 1.5 mA | 1 | 7 | 200 ohm | 294 ohm | 25.44 x 26.88 | 683.8 |
+| cml_lat_dup_nx1_i0p5 | 1 | 0.5 mA | 2 | 14 | 600 ohm | 1000 ohm | 50.88 x 26.88 | 1367.7 |
+| cml_lat_dup_nx1_i1p5 | 1 | 1.5 mA | 2 | 14 | 200 ohm | 294 ohm | 50.88 x 26.88 | 1367.7 |
 
-cml_lat is the latch stage of circuit A: transparent while CK = 1, Q follows D. Data pins
-sit at L1 (GND to GND - 0.3 V), clock pins one Vbe lower (L2). VBT is the tail bias, one
-Metal3 track across the tile at the same height in every cell. RE of each drive is sized
-from that drive's own Vbe, so every drive takes its tail current from the same VBT.
+Areas are the `CELL.area_um2` figures of `signoff run signoff/gleam.toml`.
+
+cml_lat is the latch stage of circuit A: transparent while CK = 1, Q follows D.
+cml_lat_dup is the latch stage of circuit C, with the same function and pins. Its pass
+and storage pairs are duplicated, and each storage pair takes its bases from the other
+copy's loads (Q, Q_N and Y, Y_N). Data pins sit at L1 (GND to GND - 0.3 V), clock pins
+one Vbe lower (L2). VBT is the tail bias, one Metal3 track across the tile at the same
+height in every cell. RE of each drive is sized from that drive's own Vbe, so every
+drive takes its tail current from the same VBT.
 
 ## Layout
 
@@ -55,14 +62,22 @@ from that drive's own Vbe, so every drive takes its tail current from the same V
 | LEF | lef/, written by gleam-gen; signoff holds it equal to the rebuilt one |
 
 The tile is 64 Metal1 tracks (26.88 um) high and a whole number of 0.48 um Metal2 tracks
-wide. GND and VEE run on 1.5 um of Metal1 along the top and bottom edges. The HBTs sit in two rows
-inside a contacted ptap1 ring on VEE; loads lie between the ring and GND, the tail
-resistor between the ring and VEE. Signal pins are Metal2 pieces on 0.48 um columns
-across two free Metal3 tracks. `build/plan/VARIANT.rules.txt` lists for each rule row how
-close the layout comes to it: binding, or the slack the grid leaves.
+wide. GND and VEE run on 1.5 um of Metal1 along the top and bottom edges. A cell is a row
+of stages. Each stage holds one tail with its HBTs in two rows inside a contacted ptap1
+ring on VEE, loads between the ring and GND and the tail resistor between the ring and
+VEE. The ring's height is fixed per drive, and neighbouring stages share their ring
+strips as abutted tiles do. Nets that join stages leave each stage on a Metal2 corridor
+and run on Metal3 tracks across the ring's inside. Circuit C's stages follow the
+collector side, so HBTs collecting on Q, Q_N and those collecting on Y, Y_N stand in
+different stages, and a free Metal3 track separates Q from Y and Q_N from Y_N. Signal
+pins are Metal2 pieces on 0.48 um columns across two Metal3 tracks that nothing else
+uses. `build/plan/VARIANT.rules.txt` lists for each rule row how close the layout comes
+to it: binding, or the slack the grid leaves.
 
-gleam-gen exits 2 on a bad drive, an unknown cell or a garbled or missing rule table,
-naming the value or line, and 3 with `unsat: RULE` lines when the rules cannot fit the
-tile. It writes no output on failure.
+gleam-gen takes one or more variants and solves each distinct stage once per run. It
+exits 2 on a bad drive, an unknown cell or a garbled or missing rule table, naming the
+value or line, and 3 with `unsat: RULE` lines when the rules cannot fit the tile or a
+stage does not route within its count of placements (`--placements`, default 8), which
+it names. It writes no output on failure.
 
 GND is ngspice's name for ground, so the sign-off biases GND at 0 V and VEE at -vdd.

@@ -16,7 +16,7 @@ CDL := $(VARIANTS:%=build/cdl/%.cdl)
 VERILOG := $(VARIANTS:%=build/verilog/%.v)
 GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen views table test pytest signoff pcells lef review abutment-probe pitch-probe clean
+.PHONY: all venv gen views study-tables upset-doc table test pytest signoff pcells lef review abutment-probe pitch-probe clean
 .DELETE_ON_ERROR:
 
 all: views table
@@ -50,6 +50,31 @@ build/cdl/%.cdl build/verilog/%.v: cells/template.py drives.toml $(wildcard cell
 
 views: $(PLANS) $(GDS) $(CDL) $(VERILOG)
 
+# the upset study's layout tables of the circuit C cells; pair_spacing.py and
+# coupling.py fail the build below their limits
+CIRCUIT_C := $(filter cml_lat_dup_% cml_dff_dup_%,$(VARIANTS))
+EXTRACTED := $(CIRCUIT_C:%=build/extracted/%.spice)
+
+build/extracted/circuit_c.done: $(CIRCUIT_C:%=build/gds/%.gds) $(CIRCUIT_C:%=build/cdl/%.cdl) signoff/gleam.toml
+	signoff extract signoff/gleam.toml $(CIRCUIT_C)
+	touch $@
+
+build/study/spacing.csv: $(CIRCUIT_C:%=build/gds/%.gds) study/pair_spacing.py study/spacing.py
+	@mkdir -p build/study build/tmp/study
+	TMPDIR=$(CURDIR)/build/tmp/study $(KLAYOUT) -zz -r study/pair_spacing.py -rd gds="$(filter %.gds,$^)" -rd out=$@
+
+build/study/coupling.csv: build/extracted/circuit_c.done study/coupling.py
+	$(PYTHON) study/coupling.py $(EXTRACTED) --out $@
+
+build/doc/upset.rst: build/study/spacing.csv build/study/coupling.csv study/upset_table.py
+	$(PYTHON) study/upset_table.py build/study/spacing.csv build/study/coupling.csv $@
+
+study-tables: build/doc/upset.rst
+
+# the committed table, which signoff holds equal to the rebuilt one
+upset-doc: build/doc/upset.rst
+	cp $< doc/upset.rst
+
 table: $(PLANS)
 	@$(PYTHON) cells/areas.py $(PLANS)
 
@@ -77,10 +102,10 @@ abutment-probe: $(GDS)
 pitch-probe:
 	bash tests/pitch_probe.sh
 
-pytest: views
+pytest: views study-tables
 	$(VPY) -m pytest -q tests
 
-signoff: views
+signoff: views study-tables
 	signoff run signoff/gleam.toml
 
 test: pytest signoff

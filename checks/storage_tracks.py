@@ -5,7 +5,10 @@ import json
 import sys
 
 # same-polarity storage nets of the circuit C cells
-PAIRS = {"cml_lat_dup": [("Q", "Y"), ("Q_N", "Y_N")]}
+PAIRS = {
+    "cml_lat_dup": [("Q", "Y"), ("Q_N", "Y_N")],
+    "cml_dff_dup": [("MX", "MY"), ("MX_N", "MY_N"), ("Q", "SY"), ("Q_N", "SY_N")],
+}
 PITCH = 0.42
 
 

@@ -4,7 +4,8 @@ Design review
 Each finding of the design review of the architecture (round 1, R1 to R13, and round 2,
 R14 to R21), each case of the second plan review that held for the plan (C1 to C5), each
 finding of the review of the plan changes made with the first cell (V1 to V10) and each
-repair from the review of the first cell (F1 to F12) has a row here. A row gives the failing case, how severe it
+repair from the review of the first cell (F1 to F12) has a row here, as does each finding
+made while the duplicated cells were built (D1 to D3). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -121,30 +122,29 @@ where a check or budget would be wrong, low where only a report would be.
      - Cells are built from stages, each placed and tracked alone in a sub-tile, side by
        side in one tile, joined on Metal3 by one small model. The ring of each drive is
        fixed before the stages, so a stage solves only its rows and columns. A stage is
-       solved once per run for each set of pins and links that uses it.
-     - gleam-gen time per variant in ``doc/budgets.rst``, every variant under 10 s.
-       cml_lat_dup is generated in CI. Not built yet: cml_dff_dup
-       (``library:cell:cml_dff_dup``).
+       solved once per run for each set of pins and links that uses it, and a mirrored
+       stage reuses the unmirrored one.
+     - gleam-gen time per variant in ``doc/budgets.rst``: every variant, the 28-HBT
+       cml_dff_dup included, under 10 s. cml_lat_dup and cml_dff_dup are generated in CI.
    * - R15
      - Stages split by tail put X and Y collectors side by side, one pitch (6.7 um) apart
        when mirrored.
      - High
      - Circuit C's stage type holds the pass and storage pairs that collect on one side
        with one clock pair and tail, so no HBT collecting on X stands in the stage of one
-       collecting on Y.
-     - The stage type in ``gen/src/topology.cpp`` and the lvs check of cml_lat_dup. Not
-       built yet: ``study/pair_spacing.py`` with a limit from the thesis
-       (``library:case:dup_pair_distance``).
+       collecting on Y. D1 moves the two sides to the far ends of each latch.
+     - ``study/pair_spacing.py`` against its 22.0 um limit from the thesis (D1), and the
+       lvs check of both circuit C cells.
    * - R16
      - Inter-stage tracks may put X beside Y, coupling about 6 fF into a 25 fF node.
      - High
-     - The Metal3 model between stages keeps a free track between Q and Y and between
-       Q_N and Y_N wherever their spans meet.
-     - ``checks/storage_tracks.py`` on the plans of both cml_lat_dup variants
-       (``tests/test_storage_tracks.py``), with cases just either side of one pitch. The
-       planted case (``tests/faults/storage_tracks_apart.patch``) leaves the nets apart
-       anyway and is a listed miss (``library:case:storage_tracks_planted``). Not built
-       yet: extracted C(X, Y) in ``doc/upset.rst`` (``library:case:storage_coupling``).
+     - The Metal3 model between stages keeps two free tracks between same-polarity
+       storage nets wherever their spans meet (D2).
+     - ``checks/storage_tracks.py`` on the plans of every circuit C variant
+       (``tests/test_storage_tracks.py``), with cases just either side of one pitch, and
+       ``study/coupling.py`` on the extracted netlists against 2.0 fF (D2). With the
+       rule removed by ``tests/faults/storage_tracks_apart.patch``, the check finds the
+       nets on adjacent tracks (``test_planted_adjacent_storage_tracks``).
    * - R17
      - The 'tool:' row for GND as primary power would hide the whole Liberty pins item.
      - High
@@ -407,3 +407,41 @@ where a check or budget would be wrong, low where only a report would be.
        0.5 mA variant only.
      - The faults check: lost_spacing fails drc on all four variants, dup_bases_own
        fails lvs and dup_d_swapped fails logic on cml_lat_dup_nx1_i0p5.
+   * - D1
+     - Stages split by collector side alone left the HBTs collecting on X and on Y one
+       column apart across the stage boundary (8.0 um centre to centre in the first
+       cml_lat_dup), closer than the thesis's array neighbours that collect 0.3 pC.
+     - High
+     - The HBTs of a circuit C stage that collect on its own side take the two columns
+       at the stage's left edge, and the Y stage of each latch is drawn mirrored. The
+       two copies of a bit then sit at the far ends of the latch with both clock pairs
+       and tails between them. By hand for cml_lat_dup, the second column's centre
+       (9.15 um) from each end of the 50.88 um tile leaves 50.88 - 2 x 9.15 = 32.58 um,
+       as ``study/pair_spacing.py`` reads from the GDS.
+     - ``study/pair_spacing.py`` on the GDS of every circuit C variant
+       (``tests/test_pair_spacing.py``, ``make study-tables``), against 22.0 um, two
+       pitches of the thesis's 3x3 array (section 4.4.2). Its tests: unequal pairs in
+       both orders, the limit from both sides, a pass pair beside the other side's
+       storage pair, a missing GDS and a GDS without circuit C storage pairs.
+   * - D2
+     - With one free Metal3 track between them, Q and SY of cml_dff_dup_nx1_i0p5 still
+       coupled 1.85 fF over a 29 um run. A Metal3 wire of Y_N above a Metal1 track of
+       Q_N, and same-polarity Metal1 tracks inside a stage, gave up to 1.94 fF.
+     - High
+     - Two free Metal3 tracks between same-polarity storage nets, their wires a pitch
+       clear of each other's Metal1 where they run together for over 1 um, and a free
+       track or column between them inside a stage. The bound is 2.0 fF, where a 1 V
+       drop on Y moves X by a quarter of the swing in R16's 25 fF node.
+     - ``study/coupling.py`` on the netlists of ``signoff extract`` for every circuit C
+       variant (``tests/test_coupling.py``, ``make study-tables``), largest 1.11 fF, and
+       the coupling table of ``doc/upset.rst``. Not built yet: a second opinion on the
+       extracted coupling (``library:check:coupling_second``).
+   * - D3
+     - The logic check of cml_dff_dup_nx1_i1p5 at ss settles Q and Q_N at -0.2696 V
+       against the -0.27 V low level.
+     - Medium
+     - None in the cell. The stand-in bias is an unbuffered 0.5 mA reference, which loses
+       the base current of four 1.5 mA tails at 125 C (V7). The same logic deck rerun by
+       hand with an ideal buffer on VBT settles at -0.2880 V.
+     - Listed in ``signoff/pending`` until cml_bias, with its base-current helper,
+       replaces the stand-in (``library:cell:cml_bias``).

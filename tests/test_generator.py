@@ -106,9 +106,9 @@ def test_rule_report_states_every_row(gen, tmp_path):
     assert states["TRANS.strict"] == "binding"
 
 
-# listed miss: two tails of 1.5 mA draw 3 mA, which a 1.5 um Metal1 rail cannot
-# carry to one tile edge (signoff/pending, library:limit:rail_current)
-RAIL_MISS = {"cml_lat_dup_nx1_i1p5"}
+# listed miss: a 1.5 um Metal1 rail carries 1.5 mA to one tile edge, less than two
+# tails of 1.5 mA or four of 0.5 mA draw (signoff/pending, library:limit:rail_current)
+RAIL_MISS = {"cml_lat_dup_nx1_i1p5", "cml_dff_dup_nx1_i0p5", "cml_dff_dup_nx1_i1p5"}
 
 
 @pytest.mark.parametrize("variant", [
@@ -189,14 +189,20 @@ def instances(variant):
     return {inst["name"]: inst for inst in plan["instances"]}
 
 
-@pytest.mark.parametrize("cell, stage", [("cml_lat", "A"), ("cml_lat_dup", "A"), ("cml_lat_dup", "B")])
-def test_pairs_side_by_side_in_one_order(cell, stage):
+# stages drawn mirrored hold their pairs in the mirrored order
+@pytest.mark.parametrize("cell, stage, flipped", [
+    ("cml_lat", "A", False), ("cml_lat_dup", "A", False), ("cml_lat_dup", "B", True),
+    ("cml_dff_dup", "MA", False), ("cml_dff_dup", "MB", True), ("cml_dff_dup", "SA", False),
+    ("cml_dff_dup", "SB", True)])
+def test_pairs_side_by_side_in_one_order(cell, stage, flipped):
     for drive in ("nx1_i0p5", "nx1_i1p5"):
         devices = instances(f"{cell}_{drive}")
         for left, right in (("Q1", "Q2"), ("Q3", "Q4"), ("Q5", "Q6")):
             a, b = devices[f"{stage}.{left}"], devices[f"{stage}.{right}"]
+            if flipped:
+                a, b = b, a
             assert a["y"] == b["y"], f"{cell}_{drive}: {left} and {right} in different rows"
-            assert b["x"] > a["x"], f"{cell}_{drive}: {right} left of {left}"
+            assert b["x"] > a["x"], f"{cell}_{drive}: {stage}.{left} and {right} out of order"
             # base vias mirrored about the pair's centre
             base_a, base_b = devices[f"{stage}.{left}.B"], devices[f"{stage}.{right}.B"]
             assert round(base_a["x"] - a["x"], 3) == round(b["x"] - base_b["x"], 3)

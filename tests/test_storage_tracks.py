@@ -82,16 +82,12 @@ def test_garbled_and_missing_plans_are_refused(tmp_path):
 
 
 def test_built_circuit_c_plans():
-    plans = sorted((ROOT / "build" / "plan").glob("cml_lat_dup_*.json"))
+    plans = sorted((ROOT / "build" / "plan").glob("cml_*_dup_*.json"))
     assert plans, "no circuit C plan in build/plan: run make first"
     result = run("python3", CHECK, *plans)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-# listed miss: without the rule the generator still leaves a free track between
-# Q and Y and between Q_N and Y_N at both drives, so the planted case does not
-# reach the check (signoff/pending, library:case:storage_tracks_planted)
-@pytest.mark.xfail(strict=True, reason="the planted case leaves the storage nets apart anyway")
 def test_planted_adjacent_storage_tracks(tmp_path):
     copy = tmp_path / "copy"
     result = run("rsync", "-a", "--exclude", "build", "--exclude", ".venv", "--exclude", ".git", f"{ROOT}/", copy)

@@ -2,6 +2,7 @@
 
 #include <map>
 #include <optional>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -134,12 +135,16 @@ struct StageDef {
     std::vector<ResDef> resistors;
     std::vector<std::pair<std::string, std::string>> pairs;  // symmetric pairs, left device first
     std::map<std::string, double> current;                   // role -> DC current in units of Itail
+    std::set<std::string> storage_side;  // HBTs that take the columns nearest the stage's left edge
+    // same-polarity storage nets: a free Metal1 track or Metal2 column between them
+    std::set<std::pair<std::string, std::string>> apart;
 };
 
 struct StageUse {
     std::string label;  // prefix of the stage's device names in the cell
     const StageDef* def = nullptr;
     std::map<std::string, std::string> nets;  // role -> cell net; others are the stage's own
+    bool flipped = false;                     // drawn mirrored left to right
 };
 
 struct Topology {

@@ -15,6 +15,7 @@ struct Instance {
     Nm x = 0, y = 0;
     int rotation = 0;  // degrees, counter-clockwise
     std::vector<std::pair<std::string, Box>> metal;
+    Nm axis = 0;  // the PCell's axis of left-right symmetry, from its origin
 };
 
 struct Shape {

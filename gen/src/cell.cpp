@@ -122,31 +122,38 @@ Plan assemble(const Variant& variant, const Geometry& g, const Stack& stack, std
         if (found == solved.end()) found = solved.emplace(key, solve_stage(job, g)).first;
         const StagePlan& stage = found->second;
 
+        // a flipped stage is mirrored about its own centre line; every PCell is
+        // symmetric about its axis, so it moves without being mirrored itself
+        const Nm width = stage.plan.width;
+        auto at = [&](Nm local) { return x + (use.flipped ? width - local : local); };
+        auto span = [&](Box box) {
+            return use.flipped ? Box{at(box.x2), box.y1, at(box.x1), box.y2} : box.moved(x, 0);
+        };
         auto rename = [&](const std::string& role) { return topo.net(use, role); };
         for (auto inst : stage.plan.instances) {
             inst.name = use.label + "." + inst.name;
-            inst.x += x;
-            for (auto& [layer, box] : inst.metal) box = box.moved(x, 0);
+            inst.x = use.flipped ? at(inst.x + 2 * inst.axis) : at(inst.x);
+            for (auto& [layer, box] : inst.metal) box = span(box);
             plan.instances.push_back(inst);
         }
         for (auto shape : stage.plan.shapes) {
             shape.net = rename(shape.net);
-            shape.box = shape.box.moved(x, 0);
+            shape.box = span(shape.box);
             plan.shapes.push_back(shape);
         }
         for (auto label : stage.plan.labels) {
             label.text = rename(label.text);
-            label.x += x;
+            label.x = at(label.x);
             plan.labels.push_back(label);
         }
         for (auto site : stage.pins) {
             site.role = rename(site.role);
-            site.x += x;
+            site.x = at(site.x);
             pin_sites.push_back(site);
         }
         for (auto corridor : stage.corridors) {
             corridor.role = rename(corridor.role);
-            corridor.x += x;
+            corridor.x = at(corridor.x);
             auto at = link_of.find(corridor.role);
             if (at == link_of.end()) {
                 at = link_of.emplace(corridor.role, links.size()).first;

@@ -75,9 +75,21 @@ void route_links(Plan& plan, const Geometry& g, const Stack& stack, const Topolo
             if (!overlap(wa.low, wa.high, wb.low, wb.high, g.s3_wide)) continue;
             bool wide = wa.tracks > 1 || wb.tracks > 1;
             bool storage = apart.count({wa.link->net, wb.link->net}) > 0;
-            int gap = wide || storage ? 1 : 0;
+            int gap = storage ? 2 : wide ? 1 : 0;
             std::string rule = storage ? "template.apart" : wide ? "M3.e" : "M3.b";
             model.fact(rule, wa.first + (wa.tracks + gap) <= wb.first || wb.first + (wb.tracks + gap) <= wa.first);
+        }
+
+    // a storage net's wire keeps a track clear of the same-polarity net's
+    // Metal1 where they run together for over a micron
+    for (auto& wire : wires)
+        for (auto& shape : plan.shapes) {
+            if (shape.layer != "Metal1" || !apart.count({wire.link->net, shape.net})) continue;
+            Nm run = std::min(wire.high, shape.box.x2) - std::max(wire.low, shape.box.x1);
+            if (run <= 1000) continue;
+            z3::expr low = wire.first * static_cast<int>(pitch) - num(g.w3 / 2);
+            z3::expr high = (wire.first + (wire.tracks - 1)) * static_cast<int>(pitch) + num(g.w3 / 2);
+            model.fact("template.apart", low >= num(shape.box.y2 + pitch) || high <= num(shape.box.y1 - pitch));
         }
 
     // pins keep both Metal3 crossings free

@@ -49,6 +49,14 @@ Placement place(const StageJob& job, const Geometry& g, z3::context& context,
         model.fact("layout.pairs", row[a] == row[b] && column[b] == column[a] + 1);
     }
 
+    // the storage side's HBTs in the columns nearest the left edge, away from
+    // the stage that collects the other copy of the bit
+    for (auto& name : topo.storage_side) {
+        int a = index_of(name);
+        for (int j = 0; j < count; ++j)
+            if (!topo.storage_side.count(topo.hbts[j].name)) model.fact("layout.storage_side", column[a] < column[j]);
+    }
+
     // the left column shares its tie ring with the guard ring's side strip; the
     // right column shares it too, or keeps pSD.b from the strip's pSD
     Nm psd_b = rules.nm("pSD.b");

@@ -50,6 +50,8 @@ StageDef make_dup() {
         {"RE1", "emitter", "NE", "VEE", Band::Bottom},
     };
     stage.pairs = {{"Q1", "Q2"}, {"Q3", "Q4"}, {"Q5", "Q6"}};
+    stage.storage_side = {"Q1", "Q2", "Q3", "Q4"};
+    stage.apart = {{"X", "Y"}, {"Y", "X"}, {"X_N", "Y_N"}, {"Y_N", "X_N"}};
     for (auto net : {"X", "X_N", "NP", "NSH", "NSO", "NT", "NE", "GND", "VEE"}) stage.current[net] = 1.0;
     for (auto net : {"D", "D_N", "CK", "CK_N", "Y", "Y_N", "VBT"}) stage.current[net] = 0.0;
     return stage;
@@ -84,8 +86,29 @@ Topology cml_lat_dup() {
     auto side_y = side_x;
     side_x.insert({{"X", "Q"}, {"X_N", "Q_N"}, {"Y", "Y"}, {"Y_N", "Y_N"}, {"NSH", "NS2"}, {"NSO", "NS1"}});
     side_y.insert({{"X", "Y"}, {"X_N", "Y_N"}, {"Y", "Q"}, {"Y_N", "Q_N"}, {"NSH", "NS1"}, {"NSO", "NS2"}});
-    t.stages = {{"A", &stage_def("dup"), side_x}, {"B", &stage_def("dup"), side_y}};
+    t.stages = {{"A", &stage_def("dup"), side_x}, {"B", &stage_def("dup"), side_y, true}};
     t.apart = {{"Q", "Y"}, {"Q_N", "Y_N"}};
+    return t;
+}
+
+// circuit C flip-flop: a master latch transparent while CK = 0, whose X side
+// drives both pass pairs of a slave latch transparent while CK = 1
+Topology cml_dff_dup() {
+    Topology t;
+    t.cell = "cml_dff_dup";
+    t.ports = latch_ports;
+    std::map<std::string, std::string> master = {{"D", "D"}, {"D_N", "D_N"}, {"CK", "CK_N"}, {"CK_N", "CK"}};
+    std::map<std::string, std::string> slave = {{"D", "MX"}, {"D_N", "MX_N"}, {"CK", "CK"}, {"CK_N", "CK_N"}};
+    auto master_x = master, master_y = master, slave_x = slave, slave_y = slave;
+    master_x.insert({{"X", "MX"}, {"X_N", "MX_N"}, {"Y", "MY"}, {"Y_N", "MY_N"}, {"NSH", "MNS2"}, {"NSO", "MNS1"}});
+    master_y.insert({{"X", "MY"}, {"X_N", "MY_N"}, {"Y", "MX"}, {"Y_N", "MX_N"}, {"NSH", "MNS1"}, {"NSO", "MNS2"}});
+    slave_x.insert({{"X", "Q"}, {"X_N", "Q_N"}, {"Y", "SY"}, {"Y_N", "SY_N"}, {"NSH", "SNS2"}, {"NSO", "SNS1"}});
+    slave_y.insert({{"X", "SY"}, {"X_N", "SY_N"}, {"Y", "Q"}, {"Y_N", "Q_N"}, {"NSH", "SNS1"}, {"NSO", "SNS2"}});
+    t.stages = {{"MA", &stage_def("dup"), master_x},
+                {"MB", &stage_def("dup"), master_y, true},
+                {"SA", &stage_def("dup"), slave_x},
+                {"SB", &stage_def("dup"), slave_y, true}};
+    t.apart = {{"MX", "MY"}, {"MX_N", "MY_N"}, {"Q", "SY"}, {"Q_N", "SY_N"}};
     return t;
 }
 
@@ -117,11 +140,12 @@ std::string Topology::net(const StageUse& use, const std::string& role) const {
     return found == use.nets.end() ? use.label + "_" + role : found->second;
 }
 
-std::vector<std::string> known_cells() { return {"cml_lat", "cml_lat_dup"}; }
+std::vector<std::string> known_cells() { return {"cml_lat", "cml_lat_dup", "cml_dff_dup"}; }
 
 Topology topology(const std::string& cell) {
     if (cell == "cml_lat") return cml_lat();
     if (cell == "cml_lat_dup") return cml_lat_dup();
+    if (cell == "cml_dff_dup") return cml_dff_dup();
     throw InputError("unknown cell " + cell);
 }
 

@@ -231,7 +231,9 @@ void StageRouter::metal1_tracks() {
             bool wide = ta.tracks > 1 || tb.tracks > 1;
             Nm space = wide ? g_.s1_wide : g_.s1;
             std::string rule = wide ? "M1.e" : "M1.b";
-            z3::expr apart = ta.index + ta.tracks <= tb.index || tb.index + tb.tracks <= ta.index;
+            int free = job_.def->apart.count({ta.net, tb.net}) ? 1 : 0;
+            if (free) rule = "template.apart";
+            z3::expr apart = ta.index + (ta.tracks + free) <= tb.index || tb.index + (tb.tracks + free) <= ta.index;
             z3::expr gap_ab = tb.lo - ta.hi - num(space), gap_ba = ta.lo - tb.hi - num(space);
             model_.fact(rule, apart || gap_ab >= 0 || gap_ba >= 0);
             model_.watch(rule, z3::ite(apart, num(1000000), z3::ite(gap_ab > gap_ba, gap_ab, gap_ba)));
@@ -518,6 +520,10 @@ void StageRouter::metal2_spacing() {
             if (pa.group == pb.group) continue;
             bool wide = pa.wide || pb.wide;
             Nm side = wide ? g_.s2_wide : g_.s2;
+            // a corridor runs across both rows: one of a same-polarity storage
+            // net keeps a free column from the other's pieces
+            bool corridor = pa.what == pa.net + ".link" || pb.what == pb.net + ".link";
+            if (corridor && job_.def->apart.count({pa.net, pb.net})) side += g_.m2_pitch;
             if (pa.fixed_x && pb.fixed_x && (pa.fx2 + side <= pb.fx1 || pb.fx2 + side <= pa.fx1)) continue;
             bool both_fixed = pa.fixed_x && pb.fixed_x;
             Nm overlap = both_fixed ? std::min(pa.fx2, pb.fx2) - std::max(pa.fx1, pb.fx1) : run + 1;
@@ -552,7 +558,8 @@ StagePlan StageRouter::draw() {
     // guard ring, open to the VEE rail at both sides
     Nm ring_x1 = g_.ring_in, ring_x2 = W - g_.ring_in;
     auto ring = [&](const std::string& name, Nm x1, Nm y1, Nm x2, Nm y2) {
-        plan_.instances.push_back({name, "ptap1", {{"w", um_text(x2 - x1)}, {"l", um_text(y2 - y1)}}, x1, y1, 0, {}});
+        plan_.instances.push_back(
+            {name, "ptap1", {{"w", um_text(x2 - x1)}, {"l", um_text(y2 - y1)}}, x1, y1, 0, {}, (x2 - x1) / 2});
     };
     for (Box strip : {Box{ring_x1, low_ring, ring_x2, low_ring + g_.ring},
                       Box{ring_x1, high_ring, ring_x2, high_ring + g_.ring},
@@ -575,7 +582,8 @@ StagePlan StageRouter::draw() {
     for (size_t i = 0; i < placed_.hbts.size(); ++i) {
         auto& h = placed_.hbts[i];
         Nm yr = rows[h.row];
-        Instance q{h.def->name, "npn13G2", {{"Nx", std::to_string(g_.nx)}}, h.x, yr, 0, {}};
+        Instance q{h.def->name, "npn13G2", {{"Nx", std::to_string(g_.nx)}}, h.x, yr, 0, {},
+                   (g_.tie_psd.x1 + g_.tie_psd.x2) / 2};
         q.metal.push_back({"Metal1", g_.bar_c.moved(h.x, yr)});
         q.metal.push_back({"Metal1", g_.bar_b.moved(h.x, yr)});
         for (auto& strip : g_.strips_e) q.metal.push_back({"Metal1", strip.moved(h.x, yr)});
@@ -588,7 +596,7 @@ StagePlan StageRouter::draw() {
     for (size_t j = 0; j < placed_.resistors.size(); ++j) {
         auto& r = placed_.resistors[j];
         Nm y = m.value(v_.res_y[j]);
-        Instance res{r.def->name, "rppd", {{"w", um_text(r.w)}, {"l", um_text(r.l)}, {"b", "0"}}, r.x, y, 0, {}};
+        Instance res{r.def->name, "rppd", {{"w", um_text(r.w)}, {"l", um_text(r.l)}, {"b", "0"}}, r.x, y, 0, {}, r.w / 2};
         Box low_head{r.x + g_.res_inset, y - g_.res_metal_out, r.x + r.w - g_.res_inset, y - g_.res_metal_in};
         Box high_head{r.x + g_.res_inset, y + r.l + g_.res_metal_in, r.x + r.w - g_.res_inset, y + r.l + g_.res_metal_out};
         res.metal = {{"Metal1", low_head}, {"Metal1", high_head}};

@@ -16,7 +16,10 @@ CDL and Verilog under `build/`. It ends with a table of variants and areas. `mak
 runs pytest on the generator, the drawing and the templates, then the sign-off. It passes
 only on SIGNOFF PASS, or on SIGNOFF OPEN with every open item in `signoff/pending`.
 
-Three probes are run by hand and are not part of the tests. `make review` runs the
+`make study-tables` writes `build/doc/upset.rst`, the storage-pair spacing of the circuit
+C cells read from their GDS and the coupling of their storage nets read from the netlists
+of `signoff extract`. `make upset-doc` copies it to `doc/upset.rst`, which signoff holds
+equal to the rebuilt one. Three probes are run by hand and are not part of the tests. `make review` runs the
 schematic decks of `benches/review` that the design review quotes. `make abutment-probe`
 runs the kit's DRC on every tile beside itself and the others, mirrored and in flipped
 rows. `make pitch-probe` runs it on two HBTs at a range of row and column pitches.
@@ -38,13 +41,17 @@ libz3 come from the PyPI package z3-solver (5.5.0.0), which CMake finds through
 | cml_lat_nx1_i1p5 | 1 | 1.5 mA | 1 | 7 | 200 ohm | 294 ohm | 25.44 x 26.88 | 683.8 |
 | cml_lat_dup_nx1_i0p5 | 1 | 0.5 mA | 2 | 14 | 600 ohm | 1000 ohm | 50.88 x 26.88 | 1367.7 |
 | cml_lat_dup_nx1_i1p5 | 1 | 1.5 mA | 2 | 14 | 200 ohm | 294 ohm | 50.88 x 26.88 | 1367.7 |
+| cml_dff_dup_nx1_i0p5 | 1 | 0.5 mA | 4 | 28 | 600 ohm | 1000 ohm | 101.76 x 26.88 | 2735.3 |
+| cml_dff_dup_nx1_i1p5 | 1 | 1.5 mA | 4 | 28 | 200 ohm | 294 ohm | 101.76 x 26.88 | 2735.3 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/gleam.toml`.
 
 cml_lat is the latch stage of circuit A: transparent while CK = 1, Q follows D.
 cml_lat_dup is the latch stage of circuit C, with the same function and pins. Its pass
 and storage pairs are duplicated, and each storage pair takes its bases from the other
-copy's loads (Q, Q_N and Y, Y_N). Data pins sit at L1 (GND to GND - 0.3 V), clock pins
+copy's loads (Q, Q_N and Y, Y_N). cml_dff_dup is the rising-edge flip-flop of circuit C,
+a cml_lat_dup master transparent while CK = 0 driving a cml_lat_dup slave transparent
+while CK = 1. Data pins sit at L1 (GND to GND - 0.3 V), clock pins
 one Vbe lower (L2). VBT is the tail bias, one Metal3 track across the tile at the same
 height in every cell. RE of each drive is sized from that drive's own Vbe, so every
 drive takes its tail current from the same VBT.
@@ -69,7 +76,10 @@ VEE. The ring's height is fixed per drive, and neighbouring stages share their r
 strips as abutted tiles do. Nets that join stages leave each stage on a Metal2 corridor
 and run on Metal3 tracks across the ring's inside. Circuit C's stages follow the
 collector side, so HBTs collecting on Q, Q_N and those collecting on Y, Y_N stand in
-different stages, and a free Metal3 track separates Q from Y and Q_N from Y_N. Signal
+different stages. Each stage keeps its storage-side HBTs in the columns at its left edge,
+and the Y stage is drawn mirrored, so the two copies of a bit sit at the far ends of
+the latch (32.6 um apart, `doc/upset.rst`). Two free Metal3 tracks separate Q from Y and
+Q_N from Y_N, and inside a stage a free track or column separates their wires. Signal
 pins are Metal2 pieces on 0.48 um columns across two Metal3 tracks that nothing else
 uses. `build/plan/VARIANT.rules.txt` lists for each rule row how close the layout comes
 to it: binding, or the slack the grid leaves.

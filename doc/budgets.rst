@@ -1,66 +1,79 @@
 Budgets
 =======
 
-CI has 60 minutes. The times below are wall-clock seconds on a machine with 8 cores
-(``nproc``). Stage times come from a timing run in a clean clone of commit ``df31f76``
-on 2026-12-19: each stage was started on its own with the earlier ones done, and the
-signoff check times are the ``seconds`` of each check in that run's
-``build/signoff/gleam/report.json``.
+CI has 60 minutes. The times below are wall-clock seconds from two runs of ``.ci/run``
+on 2026-12-20, each in a clean clone of commit ``a9cfe08`` with an empty HOME: one on all
+8 cores of the machine (``nproc`` 8) and one under ``taskset -c 0,1`` (``nproc`` 2), the
+size of a later machine. gleam-gen times are the ones it prints for each variant, pytest
+the time it reports, and the signoff check times the ``seconds`` of each check in that
+run's ``build/signoff/gleam/report.json``. Drawing times were measured apart, one
+``klayout -zz`` run on one core each, while the 2-core run held cores 0 and 1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 15 35
+   :widths: 46 14 14 26
 
    * - Stage
-     - Seconds
+     - 8 cores
+     - 2 cores
      - Note
-   * - ``make venv`` (z3-solver and pytest from PyPI)
-     - 10.7
-     - once per clone
-   * - ``make gen`` (CMake, gleam-gen with ``-j 2``)
-     - 27.2
-     - once per clone
    * - gleam-gen, cml_lat_nx1_i0p5
-     - 6.0
-     - under the 10 s a cell of the plan
+     - 1.1
+     - 0.8
+     - one stage; every variant under the 10 s of the plan
    * - gleam-gen, cml_lat_nx1_i1p5
-     - 6.0
-     -
-   * - drawing (KLayout), cml_lat_nx1_i0p5
-     - 4.0
-     - under the 30 s a cell of the plan
-   * - drawing (KLayout), cml_lat_nx1_i1p5
-     - 4.0
-     -
-   * - CDL and Verilog templates, both variants
      - 0.7
+     - 0.8
      -
-   * - pytest (generator, drawing, templates)
-     - 36.6
-     - runs gleam-gen once for each case
+   * - gleam-gen, cml_lat_dup_nx1_i0p5
+     - 3.7
+     - 4.0
+     - two stages
+   * - gleam-gen, cml_lat_dup_nx1_i1p5
+     - 3.9
+     - 3.2
+     -
+   * - gleam-gen, cml_dff_dup_nx1_i0p5
+     - 6.7
+     - 6.6
+     - four stages, three solved
+   * - gleam-gen, cml_dff_dup_nx1_i1p5
+     - 5.6
+     - 5.4
+     -
+   * - drawing (KLayout), one variant
+     - 3.0 to 3.5
+     -
+     - cml_lat_nx1_i0p5 3.0, cml_dff_dup_nx1_i1p5 3.5; under the 30 s of the plan
+   * - pytest (94 cases, 3 of them listed misses)
+     - 121
+     - 130
+     - builds the generator again for the planted storage-track case
    * - signoff drc
-     - 9.9
-     - both variants, main and extra rules
-   * - signoff lvs
-     - 0.7
-     -
-   * - signoff pex
-     - 0.7
-     -
+     - 9.2
+     - 14.6
+     - six variants, main and extra rules
+   * - signoff lvs and pex
+     - 1.2
+     - 9.0
+     - one extraction serves both
    * - signoff lef, original, rebuilt
-     - 0.4
+     - 1.2
+     - 1.3
      -
    * - signoff logic
-     - 5.0
-     - tt, ss and ff, both variants
+     - 14.3
+     - 29.7
+     - tt, ss and ff, six variants
    * - signoff faults
-     - 52.3
-     - lost_spacing rebuilds the generator and redraws; unsat_rule runs pytest
-   * - whole ``signoff run signoff/gleam.toml``
-     - 63.2
-     -
+     - 98.7
+     - 186.1
+     - four planted faults, each rebuilding the generator in a copy
+   * - whole ``.ci/run``
+     - 328
+     - 436
+     - Debian packages, ``make test`` and the pending list
 
-A whole ``.ci/run`` (Debian packages, ``make test``, the pending list) in a clean clone of
-commit ``6cd3d51`` with an empty HOME took 159 s on the same machine, 32 pytest cases
-included; the budget leaves about 57 minutes for the benches, the study rows and the
-demonstrator still to come.
+The 2-core run leaves about 53 minutes for the benches, Liberty, the study rows and the
+demonstrator still to come. The faults check is the largest stage, and it grows with
+every planted fault that rebuilds the generator.

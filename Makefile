@@ -16,7 +16,7 @@ CDL := $(VARIANTS:%=build/cdl/%.cdl)
 VERILOG := $(VARIANTS:%=build/verilog/%.v)
 GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen views study-tables upset-doc table test pytest signoff pcells lef review abutment-probe pitch-probe clean
+.PHONY: all venv gen views study-tables upset-doc datasheet table test pytest signoff pcells lef review abutment-probe pitch-probe clean
 .DELETE_ON_ERROR:
 
 all: views table
@@ -70,6 +70,17 @@ build/doc/upset.rst: build/study/spacing.csv build/study/coupling.csv study/upse
 	$(PYTHON) study/upset_table.py build/study/spacing.csv build/study/coupling.csv $@
 
 study-tables: build/doc/upset.rst
+
+# the datasheet from the last sign-off run's spec check; run after make test
+datasheet:
+	@mkdir -p build/kit
+	$(PYTHON) doc/kit_cells.py build/kit/kit_cells.csv
+	$(PYTHON) doc/toggle_second.py --run build/signoff/gleam/spec/toggle/tt --variant cml_dff_dup_nx1_i0p5 \
+	  --out build/doc/toggle_second.txt
+	$(PYTHON) doc/datasheet.py --spec build/signoff/gleam/spec --lef lef --kit build/kit/kit_cells.csv \
+	  --second build/doc/toggle_second.txt \
+	  --run "of commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes'), $$(date -u +%Y-%m-%d)" \
+	  --out doc/datasheet.rst
 
 # the committed table, which signoff holds equal to the rebuilt one
 upset-doc: build/doc/upset.rst

@@ -5,7 +5,8 @@ Each finding of the design review of the architecture (round 1, R1 to R13, and r
 R14 to R21), each case of the second plan review that held for the plan (C1 to C5), each
 finding of the review of the plan changes made with the first cell (V1 to V10) and each
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
-made while the duplicated cells were built (D1 to D3). A row gives the failing case, how severe it
+made while the duplicated cells were built (D1 to D3) and while they were characterised
+(B1 to B4). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -28,8 +29,8 @@ where a check or budget would be wrong, low where only a report would be.
      - High
      - A level-shift element above every follower sink, so that no HBT spans two levels;
        the datasheet states each level's Vce and Vbc at the four extremes.
-     - Not built yet: headroom rows on every cell with followers (``library:spec:vce_max``,
-       ``library:spec:vbc_max``); no follower cell exists yet.
+     - The headroom rows of the latches and flip-flop (B1). Not built yet: the same rows on
+       a cell with followers, none of which exists yet (``library:cell:cml_ef``).
    * - R2
      - CI over its 60-minute budget once the upset matrix, the rule sweep and Liberty are
        counted.
@@ -213,8 +214,14 @@ where a check or budget would be wrong, low where only a report would be.
      - Benches load Q and Q_N with one cml_dff_dup input plus a stated route capacitance
        per drive, and the datasheet states that as the largest load. The value for each
        drive comes from the extracted swing bench at ss and ff (V2). The schematic run
-       leaves the 0.5 mA cell 19 mV above 0.27 V with 50 fF and 4 mV with 70 fF.
-     - Not built yet: ``library:case:output_load``.
+       leaves the 0.5 mA cell 19 mV above 0.27 V with 50 fF and 4 mV with 70 fF, so the
+       0.5 mA drive is stated for 10 fF beside its cml_dff_dup input and the 1.5 mA drive
+       for 50 fF.
+     - The swing row of the spec check on the extracted netlists (``benches/swing.sp``),
+       which loads Q and Q_N with one cml_dff_dup input and 10 fF (0.5 mA) or 50 fF
+       (1.5 mA). Its least swing is 0.2734 V (cml_dff_dup_nx1_i0p5, ss, 6 Gbit/s) apart from
+       cml_dff_dup_nx1_i1p5 at ss, which D3 holds. The delay and toggle benches use the
+       same load.
    * - C5
      - The VEE rail drop along a row shifts tail currents and no row measures it.
        Schematic run ``benches/review/vee_drop.sp`` (``make review``): 23 tails of
@@ -244,7 +251,7 @@ where a check or budget would be wrong, low where only a report would be.
        net is counted.
      - High
      - The largest load is stated per drive from extracted runs, see C4.
-     - Not built yet: ``library:case:output_load``.
+     - The swing row of the spec check, see C4.
    * - V3
      - Metal1 rails 1.0 um wide carry 1.0 mA, and a 1.5 mA tile sends up to its whole
        supply current to one tile edge.
@@ -438,10 +445,49 @@ where a check or budget would be wrong, low where only a report would be.
        extracted coupling (``library:check:coupling_second``).
    * - D3
      - The logic check of cml_dff_dup_nx1_i1p5 at ss settles Q and Q_N at -0.2696 V
-       against the -0.27 V low level.
+       against the -0.27 V low level. In the spec check the same cell swings 0.2635,
+       0.2615 and 0.2597 V at 2, 4 and 6 Gbit/s at ss and its highest low is -0.2695 V.
      - Medium
      - None in the cell. The stand-in bias is an unbuffered 0.5 mA reference, which loses
        the base current of four 1.5 mA tails at 125 C (V7). The same logic deck rerun by
        hand with an ideal buffer on VBT settles at -0.2880 V.
      - Listed in ``signoff/pending`` until cml_bias, with its base-current helper,
        replaces the stand-in (``library:cell:cml_bias``).
+   * - B1
+     - The per-level budget of R1 for the latches and flip-flop. Spec run of the benches
+       (``benches/headroom.sp``, four input states, clock through an npn13G2 follower):
+       the largest Vce is 1.465 V on the tail level at ff and 125 C, over the 1.4 V stretch
+       row, and the largest forward Vbc 0.309 V on the data level at ff and -40 C. The
+       tail's Vbc is 0.14 V forward at most (ss, -40 C), so V_RE = 0.50 V leaves a window.
+     - Medium
+     - None needed for the binding rows (1.6 V and 0.40 V). The tail's Vce at ff and
+       125 C follows from the supply less the Vbe stack, and the stretch row stays missed.
+       The datasheet prints each level's Vce and Vbc at the four extremes.
+     - The vce_max, vbc_max and tail_current rows of the spec check at -40 and 125 C on
+       every corner; the vce_stretch row (printed, 1.4652 V).
+   * - B2
+     - At ff and 125 C the 1.5 mA tails run their junctions to 152 C by the model's thermal
+       node, outside its stated -40 to 125 C, and the 0.5 mA tails to 134 C.
+     - Medium
+     - None in the cell. The datasheet states the hottest junction of every variant at
+       both temperature ends.
+     - The junction_stretch row (printed) and the datasheet's self-heating table.
+   * - B3
+     - A 0.5 mA circuit C cell toggles as a divide-by-2 only up to 4.4 to 4.7 GHz at tt
+       and 3.2 GHz at ss, while its swing row passes at 6 Gbit/s. In the divider Q_N also
+       drives the cell's own D, and D follows Q_N's slow edges instead of an ideal source.
+     - Medium
+     - None in the cell. The datasheet gives the toggle rate per corner, so a 6 GHz clock
+       needs the 1.5 mA drive (8.5 GHz at tt). The toggle search agrees with a second
+       transient of cml_dff_dup_nx1_i0p5 alone at tt (``doc/toggle_second.py``).
+     - The toggle_stretch row (printed) and the datasheet's second transient.
+   * - B4
+     - The first draft of the datasheet's swing calculation gave Itail x RL in mV as V,
+       a factor of 1000, and compared nothing.
+     - Low
+     - The datasheet compares power and swing with Itail x VEE and Itail x RL and the
+       toggle rate with a second transient, and writes nothing when one is off by more
+       than 10 % or disagrees.
+     - ``tests/test_datasheet.py``: the limit from both sides in both orders, a factor of
+       2 each way, a second transient that does not toggle at the found rate or toggles
+       one step above, and a garbled figures file.

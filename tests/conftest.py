@@ -8,8 +8,8 @@ CASES = ROOT / "tests" / "cases"
 GEN = ROOT / "build" / "gen" / "gleam-gen"
 
 
-def run(*args, cwd=ROOT, timeout=600):
-    return subprocess.run([str(a) for a in args], cwd=cwd, capture_output=True, text=True, timeout=timeout)
+def run(*args, cwd=ROOT, timeout=600, env=None):
+    return subprocess.run([str(a) for a in args], cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
 
 
 @pytest.fixture(scope="session")

@@ -91,3 +91,26 @@ stage does not route within its count of placements (`--placements`, default 8),
 it names. It writes no output on failure.
 
 GND is ngspice's name for ground, so the sign-off biases GND at 0 V and VEE at -vdd.
+
+## Benches and datasheet
+
+The spec check of the sign-off runs four benches on the extracted netlists at tt, ss and
+ff. Each cell is fed from its own copy of the stand-in VBT reference of the logic check.
+
+| bench | measures | rows |
+|---|---|---|
+| `benches/swing.sp` | swing of Q and Q_N with alternating data at 2, 4 and 6 Gbit/s | swing |
+| `benches/headroom.sp` with `headroom.py` | static Vce and forward Vbc of every npn13G2 over four input states, at -40 and 125 C; tail currents; supply current; output levels; hottest junction | tail_current, vce_max, vbc_max, output_high, output_low; stretch vce_stretch, junction_stretch |
+| `benches/delay.sp` | CK-to-Q at the 50 % differential crossing, Q rising and falling | stretch delay_stretch |
+| `benches/toggle.sp` | highest clock of a divide-by-2 (Q_N to D) with 0.27 V swing, 2 to 40 GHz in 9 runs | stretch toggle_stretch |
+
+Each output is loaded by one cml_dff_dup D input of its own drive and a route load of
+10 fF at 0.5 mA or 50 fF at 1.5 mA. This is the largest load the swing rows hold for.
+
+`make datasheet`, run after `make test`, writes `doc/datasheet.rst` from the last spec
+check (`build/signoff/gleam/spec`), the LEF and the kit's `sg13g2_dlhq_1` and
+`sg13g2_dfrbpq_1` (LEF and typical Liberty, read by `doc/kit_cells.py`). It checks
+power and swing of cml_lat_nx1_i0p5 against Itail x VEE and Itail x RL at tt, and reruns
+the toggle rate of cml_dff_dup_nx1_i0p5 at tt in a second transient
+(`doc/toggle_second.py`), and writes nothing when one of them disagrees. The datasheet
+names the commit and date of its run, so signoff does not hold it equal to a rebuilt one.

@@ -77,3 +77,47 @@ run's ``build/signoff/gleam/report.json``. Drawing times were measured apart, on
 The 2-core run leaves about 53 minutes for the benches, Liberty, the study rows and the
 demonstrator still to come. The faults check is the largest stage, and it grows with
 every planted fault that rebuilds the generator.
+
+Benches
+-------
+
+The spec check came with commit ``abff46f``. Its four benches run at tt, ss and ff, the
+headroom bench also at -40 and 125 C and the swing bench at three rates, 27 runs in all.
+On 8 cores it took 563 s in ``signoff run signoff/gleam.toml --only spec`` on the working
+tree that became ``abff46f``. On 2 cores it took 1059 s in ``.ci/run`` of commit
+``c901dfa`` in a clean clone under ``taskset -c 0,1`` with an empty HOME, from that run's
+``report.json``. The toggle search is the longest run, about 6.5 minutes at tt on one
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Stage, ``.ci/run`` of ``c901dfa``
+     - 8 cores
+     - 2 cores
+     - Note
+   * - pytest
+     -
+     - 94
+     - 130 cases, 3 of them listed misses
+   * - signoff logic
+     -
+     - 178
+     - ran beside the spec check
+   * - signoff spec
+     - 563
+     - 1059
+     - the 8-core figure from the ``--only spec`` run
+   * - signoff faults
+     -
+     - 180
+     -
+   * - whole ``.ci/run``
+     -
+     - 1413
+     - 37 minutes left of the budget
+
+The 8-core run of ``c901dfa`` was not made, because the Liberty characterisation held
+four of the cores at the time.
+

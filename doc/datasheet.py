@@ -286,9 +286,9 @@ def main():
     high = runs.value("headroom", "tt", f"level_high_{lat}")
     low = runs.value("headroom", "tt", f"level_low_{lat}")
     if not agree(power, itail * VDD["tt"]):
-        fail(f"power of {lat} at tt: {power:.4f} mW measured, {itail * VDD['tt']:.4f} mW by hand")
+        fail(f"power of {lat} at tt: {power:.4f} mW measured, {itail * VDD['tt']:.4f} mW from Itail x VEE")
     if not agree(high - low, itail * RL_OHM["i0p5"] / 1000):
-        fail(f"swing of {lat} at tt: {high - low:.4f} V measured, {itail * RL_OHM['i0p5'] / 1000:.4f} V by hand")
+        fail(f"swing of {lat} at tt: {high - low:.4f} V measured, {itail * RL_OHM['i0p5'] / 1000:.4f} V from Itail x RL")
     dff = "cml_dff_dup_nx1_i0p5"
     rate = runs.value("toggle", "tt", f"toggle_ghz_{dff}")
     try:
@@ -300,11 +300,11 @@ def main():
             "datasheet is not written when a figure is more than 10 % off its hand calculation",
             "or the second transient disagrees.", "",
             f"Power of {lat}: one tail of {itail:.4f} mA (its collector current) from",
-            f"{VDD['tt']:.3f} V gives {itail * VDD['tt']:.3f} mW by hand, against {power:.3f} mW",
+            f"{VDD['tt']:.3f} V gives {itail * VDD['tt']:.3f} mW, against {power:.3f} mW",
             "measured from the cell's own supply.",
             "",
             f"Swing of {lat}: {itail:.4f} mA through the 600 ohm load gives",
-            f"{itail * RL_OHM['i0p5'] / 1000:.3f} V by hand, against a static swing of {high - low:.3f} V",
+            f"{itail * RL_OHM['i0p5'] / 1000:.3f} V, against a static swing of {high - low:.3f} V",
             f"({high:.3f} V high, {low:.3f} V low).",
             "",
             f"Toggle rate of {dff}: the search found {rate:.3f} GHz. doc/toggle_second.py ran one",

@@ -236,7 +236,7 @@ where a check or budget would be wrong, low where only a report would be.
      - Not built yet: ``library:case:vee_drop``.
    * - V1
      - The first fixture held the tail current at 0.5 mA, so the swing moved one for one
-       with the rppd corner. By hand, 0.5 mA x 600 ohm x (1 +- 0.10) gives 0.33 and
+       with the rppd corner. As a hand calculation, 0.5 mA x 600 ohm x (1 +- 0.10) gives 0.33 and
        0.27 V at +-10 % sheet resistance, and the headroom rows would describe another
        bias than cml_bias.
      - High
@@ -287,7 +287,7 @@ where a check or budget would be wrong, low where only a report would be.
      - One unbuffered 0.5 mA reference loses the base current of the tails it feeds.
        Schematic run ``benches/review/fanout.sp`` (``make review``): 20 tails of 1.5 mA
        take 49.6 uA at 27 C and 75.8 uA at 125 C, VBT drops by 53.8 and 84.9 mV, and
-       each tail falls to 1.354 and 1.251 mA. By hand at 27 C, 49.6 uA x 1000 ohm plus
+       each tail falls to 1.354 and 1.251 mA. A hand calculation at 27 C, 49.6 uA x 1000 ohm plus
        Vt ln(0.5 / 0.450) gives 52.3 mV.
      - Medium
      - cml_bias gets a base-current helper or buffer and a stated fanout.
@@ -422,7 +422,7 @@ where a check or budget would be wrong, low where only a report would be.
      - The HBTs of a circuit C stage that collect on its own side take the two columns
        at the stage's left edge, and the Y stage of each latch is drawn mirrored. The
        two copies of a bit then sit at the far ends of the latch with both clock pairs
-       and tails between them. By hand for cml_lat_dup, the second column's centre
+       and tails between them. For cml_lat_dup the second column's centre
        (9.15 um) from each end of the 50.88 um tile leaves 50.88 - 2 x 9.15 = 32.58 um,
        as ``study/pair_spacing.py`` reads from the GDS.
      - ``study/pair_spacing.py`` on the GDS of every circuit C variant
@@ -449,8 +449,8 @@ where a check or budget would be wrong, low where only a report would be.
        0.2615 and 0.2597 V at 2, 4 and 6 Gbit/s at ss and its highest low is -0.2695 V.
      - Medium
      - None in the cell. The stand-in bias is an unbuffered 0.5 mA reference, which loses
-       the base current of four 1.5 mA tails at 125 C (V7). The same logic deck rerun by
-       hand with an ideal buffer on VBT settles at -0.2880 V.
+       the base current of four 1.5 mA tails at 125 C (V7). The same logic deck, rerun
+       outside the sign-off with an ideal buffer on VBT, settles at -0.2880 V.
      - Listed in ``signoff/pending`` until cml_bias, with its base-current helper,
        replaces the stand-in (``library:cell:cml_bias``).
    * - B1

@@ -19,7 +19,7 @@ only on SIGNOFF PASS, or on SIGNOFF OPEN with every open item in `signoff/pendin
 `make study-tables` writes `build/doc/upset.rst`, the storage-pair spacing of the circuit
 C cells read from their GDS and the coupling of their storage nets read from the netlists
 of `signoff extract`. `make upset-doc` copies it to `doc/upset.rst`, which signoff holds
-equal to the rebuilt one. Three probes are run by hand and are not part of the tests. `make review` runs the
+equal to the rebuilt one. Three probes have make targets of their own and are not part of the tests. `make review` runs the
 schematic decks of `benches/review` that the design review quotes. `make abutment-probe`
 runs the kit's DRC on every tile beside itself and the others, mirrored and in flipped
 rows. `make pitch-probe` runs it on two HBTs at a range of row and column pitches.

@@ -5,8 +5,8 @@ Each finding of the design review of the architecture (round 1, R1 to R13, and r
 R14 to R21), each case of the second plan review that held for the plan (C1 to C5), each
 finding of the review of the plan changes made with the first cell (V1 to V10) and each
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
-made while the duplicated cells were built (D1 to D3) and while they were characterised
-(B1 to B4). A row gives the failing case, how severe it
+made while the duplicated cells were built (D1 to D3), while they were characterised
+(B1 to B4) and while the VBT track got its own check (K1). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -491,3 +491,15 @@ where a check or budget would be wrong, low where only a report would be.
      - ``tests/test_datasheet.py``: the limit from both sides in both orders, a factor of
        2 each way, a second transient that does not toggle at the found rate or toggles
        one step above, and a garbled figures file.
+   * - K1
+     - No check read the VBT track from the layout. A cell whose VBT wire left the
+       template's track, stopped short of a tile edge or shared the track with another
+       net would pass drc and lvs alone and break the VBT line of an abutted row.
+     - High
+     - ``checks/bias_track.py`` reads each GDS: the Metal3 shape under the VBT label must
+       span the tile on the track of ``drives.toml``, stay within half a pitch of it (its
+       own via pads widen it) and share the track with no other shape or label.
+     - ``tests/test_bias_track.py`` on every built cell and on planted cases (one track
+       off, short of either edge, a second net on the track, a net labelled on VBT, a
+       shape leaving the track, no label, a missing GDS, a garbled template), and the
+       fault ``vbt_on_rail``, which draws cml_lat's VBT over the VEE rail.

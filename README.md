@@ -94,7 +94,7 @@ GND is ngspice's name for ground, so the sign-off biases GND at 0 V and VEE at -
 
 ## Own checks
 
-Beside the sign-off, pytest runs the project's checks on every built cell.
+Beside the sign-off, pytest runs the project's checks on the built cells.
 `checks/storage_tracks.py` keeps same-polarity storage nets of circuit C two free Metal3
 tracks apart in the plan, and `checks/bias_track.py` (under `klayout -zz`) reads each GDS
 and holds VBT to one Metal3 wire across the whole tile on the template's track, alone.

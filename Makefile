@@ -16,7 +16,7 @@ CDL := $(VARIANTS:%=build/cdl/%.cdl)
 VERILOG := $(VARIANTS:%=build/verilog/%.v)
 GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen views study-tables upset-doc datasheet table test pytest signoff pcells lef review abutment-probe pitch-probe clean
+.PHONY: all venv gen views study-tables upset-doc datasheet liberty lib specify table test pytest signoff pcells lef review abutment-probe pitch-probe clean
 .DELETE_ON_ERROR:
 
 all: views table
@@ -50,20 +50,21 @@ build/cdl/%.cdl build/verilog/%.v: cells/template.py drives.toml $(wildcard cell
 
 views: $(PLANS) $(GDS) $(CDL) $(VERILOG)
 
+# the netlists of signoff extract, which the characteriser and the coupling table read
+build/extracted/all.done: $(GDS) $(CDL) signoff/gleam.toml
+	signoff extract signoff/gleam.toml $(VARIANTS)
+	touch $@
+
 # the upset study's layout tables of the circuit C cells; pair_spacing.py and
 # coupling.py fail the build below their limits
 CIRCUIT_C := $(filter cml_lat_dup_% cml_dff_dup_%,$(VARIANTS))
 EXTRACTED := $(CIRCUIT_C:%=build/extracted/%.spice)
 
-build/extracted/circuit_c.done: $(CIRCUIT_C:%=build/gds/%.gds) $(CIRCUIT_C:%=build/cdl/%.cdl) signoff/gleam.toml
-	signoff extract signoff/gleam.toml $(CIRCUIT_C)
-	touch $@
-
 build/study/spacing.csv: $(CIRCUIT_C:%=build/gds/%.gds) study/pair_spacing.py study/spacing.py
 	@mkdir -p build/study build/tmp/study
 	TMPDIR=$(CURDIR)/build/tmp/study $(KLAYOUT) -zz -r study/pair_spacing.py -rd gds="$(filter %.gds,$^)" -rd out=$@
 
-build/study/coupling.csv: build/extracted/circuit_c.done study/coupling.py
+build/study/coupling.csv: build/extracted/all.done study/coupling.py
 	$(PYTHON) study/coupling.py $(EXTRACTED) --out $@
 
 build/doc/upset.rst: build/study/spacing.csv build/study/coupling.csv study/upset_table.py
@@ -85,6 +86,28 @@ datasheet:
 # the committed table, which signoff holds equal to the rebuilt one
 upset-doc: build/doc/upset.rst
 	cp $< doc/upset.rst
+
+# Liberty at tt, ss and ff from ngspice on the extracted netlists, one ngspice
+# thread a run; lib/ holds the committed copies, which signoff holds equal to these
+CORNERS := tt ss ff
+LIBS := $(CORNERS:%=build/lib/gleam_%.lib)
+JOBS ?= $(shell nproc)
+
+build/lib/.done: build/extracted/all.done char/characterise.py signoff/gleam.toml signoff/gleam.limits.toml
+	$(VPY) char/characterise.py --corners $(CORNERS) --out build/lib --jobs $(JOBS)
+	touch $@
+
+liberty: build/lib/.done
+
+lib: build/lib/.done
+	cp $(LIBS) lib/
+
+# Verilog models with specify blocks from the committed tt Liberty
+build/verilog_specify/.done: lib/gleam_tt.lib char/specify.py $(wildcard verilog/*.v)
+	$(PYTHON) char/specify.py --out build/verilog_specify --lib lib/gleam_tt.lib
+	touch $@
+
+specify: build/verilog_specify/.done
 
 table: $(PLANS)
 	@$(PYTHON) cells/areas.py $(PLANS)
@@ -113,10 +136,10 @@ abutment-probe: $(GDS)
 pitch-probe:
 	bash tests/pitch_probe.sh
 
-pytest: views study-tables
+pytest: views study-tables specify
 	$(VPY) -m pytest -q tests
 
-signoff: views study-tables
+signoff: views study-tables liberty specify
 	signoff run signoff/gleam.toml
 
 test: pytest signoff

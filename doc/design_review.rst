@@ -6,7 +6,8 @@ R14 to R21), each case of the second plan review that held for the plan (C1 to C
 finding of the review of the plan changes made with the first cell (V1 to V10) and each
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
 made while the duplicated cells were built (D1 to D3), while they were characterised
-(B1 to B4) and while the VBT track got its own check (K1). A row gives the failing case, how severe it
+(B1 to B4), while the VBT track got its own check (K1) and while the Liberty was
+characterised (L1 to L4). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -114,8 +115,9 @@ where a check or budget would be wrong, low where only a report would be.
      - Liberty missing from the CI build.
      - Medium
      - ``char/`` in make, Liberty under ``[[rebuilt]]``.
-     - LEF is under ``[[rebuilt]]`` (rebuilt check). Not built yet: Liberty, the liberty
-       and arcs checks (``library:view:liberty``).
+     - LEF and Liberty are under ``[[rebuilt]]`` (rebuilt check); ``make signoff``
+       characterises before the sign-off, and the liberty and arcs checks run on every
+       variant at tt, ss and ff.
    * - R14
      - One z3 model over a whole cell does not scale past one tail: a 14-HBT circuit A
        flip-flop took 95 s at 0.5 mA and ended unsat at 1.5 mA.
@@ -150,13 +152,19 @@ where a check or budget would be wrong, low where only a report would be.
      - The 'tool:' row for GND as primary power would hide the whole Liberty pins item.
      - High
      - The project's own check stands in for everything the item judges.
-     - Not built yet: ``library:view:liberty``.
+     - ``checks/liberty_pins.py`` on every library (``tests/test_liberty_pins.py``): pin set
+       against the extracted ports, directions against Verilog and LEF, pg_types and the
+       voltage_map against the bias, each with a planted case. The pins item stands in
+       ``signoff/pending`` as a ``tool:`` row (L1).
    * - R18
      - Liberty leakage would be charged the bias current of the fixture.
      - Medium
      - The fixture draws from its own source where signoff allows, or leakage is declared
        in ``[models] differs`` and checked against the tails' count x Itail x vdd.
-     - Not built yet: ``library:view:liberty``.
+     - The arcs check counts every source of its deck, the fixture's too (3.296 mW against
+       the Liberty's 1.651 mW for cml_lat_nx1_i0p5 at tt), so leakage is declared in
+       ``[models] differs``. ``checks/leakage.py`` on every library
+       (``tests/test_leakage.py``, 10 % from both sides).
    * - R19
      - Pin access counts a Via2 site on the VBT track.
      - Medium
@@ -503,3 +511,39 @@ where a check or budget would be wrong, low where only a report would be.
        off, short of either edge, a second net on the track, a net labelled on VBT, a
        shape leaving the track, no label, a missing GDS, a garbled template), and the
        fault ``vbt_on_rail``, which draws cml_lat's VBT over the VEE rail.
+   * - L1
+     - signoff's lef check refuses USE POWER on GND ("PIN GND has USE POWER", run on
+       cml_lat_nx1_i0p5 with the uses swapped), while the Liberty declares GND the
+       primary power. The LEF marks GND USE GROUND and VEE USE POWER, the opposite.
+     - Medium
+     - None that passes both checks. The LEF follows signoff's lef check, the Liberty
+       the specification, and ``checks/liberty_pins.py`` does not compare the two.
+     - ``signoff/pending``: ``library:view:lef_rail_use`` and the ``tool:`` row of the
+       liberty pins item.
+   * - L2
+     - The first characterisation, 5 slews by 5 loads and setup and hold on 3 by 3
+       slews in 10 steps, took 1915 s on 4 cores (118 CPU minutes), about 60 minutes on
+       2 cores, past CI's budget.
+     - High
+     - 3 slews by 3 loads, the largest load the stated one, and setup and hold on 2 by 2
+       slews in 8 steps (0.78 ps). The same characteriser then took 733 s on 4 cores
+       (45 CPU minutes).
+     - ``doc/budgets.rst``.
+   * - L3
+     - The arcs check finds 11 energy figures outside its factor of 1.35, several of them
+       a few fJ or less and of either sign, and 4 setup and hold times pessimistic by more
+       than 30 % (cml_dff_dup_nx1_i1p5 setup 52.34 ps at tt, storing at 36.64 ps).
+     - Medium
+     - None yet; the cause was not found. Each miss stands in ``signoff/pending`` with
+       its figures.
+     - The arcs check, 753 of 768 items passing.
+   * - L4
+     - Pin capacitance was held only to the arcs check's own charge-over-swing run.
+     - Low
+     - ``doc/pin_cap_second.py`` takes D of cml_lat_nx1_i0p5 at tt: the extracted
+       netlist's capacitance on D plus the model's Cbe and Cbc of the npn13G2 on D,
+       charge over swing in 7 operating points, within 30 % of the table (5.903 against
+       6.895 fF).
+     - ``tests/test_pin_cap_second.py``: the limit from both sides, either order of the
+       levels, a missing and a garbled library, a missing netlist, the committed tt
+       library.

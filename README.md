@@ -98,6 +98,33 @@ Beside the sign-off, pytest runs the project's checks on the built cells.
 `checks/storage_tracks.py` keeps same-polarity storage nets of circuit C two free Metal3
 tracks apart in the plan, and `checks/bias_track.py` (under `klayout -zz`) reads each GDS
 and holds VBT to one Metal3 wire across the whole tile on the template's track, alone.
+`checks/liberty_pins.py` and `checks/leakage.py` read the committed Liberty (see below).
+
+## Liberty
+
+`make liberty` runs `char/characterise.py`: ngspice, one thread a run and a run for each
+core, on the netlists of `signoff extract` with the stand-in VBT reference of the sign-off,
+at tt, ss and ff. It writes `build/lib/gleam_CORNER.lib`; `make lib` copies them to `lib/`,
+which signoff holds equal to the rebuilt ones. Each library has a `latch` group for cml_lat
+and cml_lat_dup (CK to Q and D to Q arcs) and an `ff` group for cml_dff_dup (CK to Q),
+with setup and hold of D against the storing edge.
+
+| item | how it is taken |
+|---|---|
+| delay and slew | single-ended on the 0.30 V swing, 50 % and 20 to 80 %, 3 input slews by 3 loads |
+| largest load | one cml_dff_dup D input of the same drive plus 10 fF (0.5 mA) or 50 fF (1.5 mA) |
+| setup and hold | bisection in 8 steps from -50 to 150 ps, the least time with under 1 % push-out, 2 by 2 slews |
+| pin capacitance | charge over swing |
+| leakage | static power of the tails |
+| energy | per output edge, from the supplies less leakage |
+
+GND (0 V) is the primary power and VEE (-vdd) the primary ground, `voltage_map` GND 0
+and VEE -vdd. signoff's liberty check refuses GND as the primary power, so that item is a
+`tool:` row of `signoff/pending` and `checks/liberty_pins.py` stands in for it. The arcs
+check counts the stand-in reference's current as the cell's, so leakage is declared in
+`[models] differs` and `checks/leakage.py` holds it to the tails' count x Itail x vdd.
+`make specify` writes the Verilog models with specify blocks from `lib/gleam_tt.lib`
+(`char/specify.py`) into `build/verilog_specify`, which the sign-off reads.
 
 ## Benches and datasheet
 

@@ -149,8 +149,12 @@ def load_project(path):
     for key in ("cells", "fixture", "levels"):
         if key not in library:
             raise CharError(f"{path}: [library] has no {key}")
-    table = {}
+    # a corner may be split over the configuration and its include, as signoff merges them
+    merged = {}
     for entry in corners:
+        merged.setdefault(entry.get("name"), {}).update(entry)
+    table = {}
+    for entry in merged.values():
         try:
             corner = Corner(entry["name"], entry["process"], entry["res"], entry["cap"], entry["hbt"],
                             float(entry["vdd"]), float(entry["temp"]), dict(entry.get("params", {})))

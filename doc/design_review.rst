@@ -161,10 +161,11 @@ where a check or budget would be wrong, low where only a report would be.
      - Medium
      - The fixture draws from its own source where signoff allows, or leakage is declared
        in ``[models] differs`` and checked against the tails' count x Itail x vdd.
-     - The arcs check counts every source of its deck, the fixture's too (3.296 mW against
-       the Liberty's 1.651 mW for cml_lat_nx1_i0p5 at tt), so leakage is declared in
-       ``[models] differs``. ``checks/leakage.py`` on every library
-       (``tests/test_leakage.py``, 10 % from both sides).
+     - The arcs check counted the fixture's current as the cell's (3.296 mW against the
+       Liberty's 1.651 mW for cml_lat_nx1_i0p5 at tt). The fixture now returns its
+       reference current through a source of its own (``VFIX``), and the arcs check
+       compares leakage. ``checks/leakage.py`` on every library (``tests/test_leakage.py``,
+       10 % from both sides).
    * - R19
      - Pin access counts a Via2 site on the VBT track.
      - Medium
@@ -530,13 +531,18 @@ where a check or budget would be wrong, low where only a report would be.
        (45 CPU minutes).
      - ``doc/budgets.rst``.
    * - L3
-     - The arcs check finds 11 energy figures outside its factor of 1.35, several of them
-       a few fJ or less and of either sign, and 4 setup and hold times pessimistic by more
-       than 30 % (cml_dff_dup_nx1_i1p5 setup 52.34 ps at tt, storing at 36.64 ps).
+     - The arcs check finds 8 energy figures outside its factor of 1.35, each a few fJ or
+       less and of either sign beside the tails' static mW, and 4 setup and hold times
+       more than 30 % pessimistic (cml_dff_dup_nx1_i1p5 setup 52.34 ps at tt, still
+       storing at 36.64 ps). On one D-arc item the check takes the load's CV2 off the
+       supplies' energy (-103.9 fJ), though a CML output charges its load from GND
+       through RL over 0.3 V.
      - Medium
-     - None yet; the cause was not found. Each miss stands in ``signoff/pending`` with
-       its figures.
-     - The arcs check, 753 of 768 items passing.
+     - None yet. The characteriser asks for under 1 % push-out of the differential delay,
+       which the check does not, and a few fJ per edge is of the size of the tail
+       current's drift as the HBTs heat. Each miss stands in ``signoff/pending`` with its
+       figures, the CV2 item as a ``tool:`` row.
+     - The arcs check, 814 of 826 items passing.
    * - L4
      - Pin capacitance was held only to the arcs check's own charge-over-swing run.
      - Low

@@ -93,6 +93,11 @@ def test_a_missing_or_garbled_configuration_fails(tmp_path):
     lacking.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["x"]\nlevels = {}\n')
     with pytest.raises(CharError, match="fixture"):
         char.load_project(lacking)
+    partial = tmp_path / "partial.toml"
+    partial.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nlib = ["x.lib"]\n'
+                       '[library]\ncells = ["x"]\nfixture = ""\nlevels = {}\n')
+    with pytest.raises(CharError, match="a corner has no"):
+        char.load_project(partial)
 
 
 # stimuli

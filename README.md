@@ -121,8 +121,9 @@ with setup and hold of D against the storing edge.
 GND (0 V) is the primary power and VEE (-vdd) the primary ground, `voltage_map` GND 0
 and VEE -vdd. signoff's liberty check refuses GND as the primary power, so that item is a
 `tool:` row of `signoff/pending` and `checks/liberty_pins.py` stands in for it. The arcs
-check counts the stand-in reference's current as the cell's, so leakage is declared in
-`[models] differs` and `checks/leakage.py` holds it to the tails' count x Itail x vdd.
+check counts every source of its deck as the cell's, so the stand-in reference returns its
+current through a source of its own (`VFIX`), and `checks/leakage.py` holds leakage to the
+tails' count x Itail x vdd as well.
 `make specify` writes the Verilog models with specify blocks from `lib/gleam_tt.lib`
 (`char/specify.py`) into `build/verilog_specify`, which the sign-off reads.
 

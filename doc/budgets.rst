@@ -118,6 +118,48 @@ core.
      - 1413
      - 37 minutes left of the budget
 
-The 8-core run of ``c901dfa`` was not made, because the Liberty characterisation held
-four of the cores at the time.
+The 8-core run of ``c901dfa`` was not made, because a Liberty characterisation held four
+of the cores at the time.
+
+Liberty
+-------
+
+The characterisation came with commit ``575bd7d``. Its first grid, 5 input slews by 5
+loads and setup and hold on 3 by 3 slews in 10 bisection steps, took 1915 s on 4 cores
+(118 CPU minutes), about an hour on 2 cores. The grid was cut to 3 by 3 and 2 by 2 in 8
+steps. ``char/characterise.py --jobs 4`` under ``taskset -c 0-3`` then took 733 s while
+another characterisation held cores 4 to 7, and ``--jobs 6`` under ``taskset -c 2-7``
+took 371 s while a CI run held cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Stage, ``.ci/run`` of ``575bd7d`` under ``taskset -c 0,1``
+     - 2 cores
+     - Note
+   * - pytest
+     - 140
+     - 268 cases, 5 of them listed misses
+   * - characterisation
+     - 1142
+     - ``--jobs 2``, as the characteriser printed it
+   * - signoff logic
+     - 137
+     - ran beside the other simulations
+   * - signoff arcs
+     - 633
+     - 826 items at three corners
+   * - signoff spec
+     - 803
+     -
+   * - signoff faults
+     - 150
+     - five planted faults
+   * - whole ``.ci/run``
+     - 2313
+     - 21 minutes left of the budget
+
+The arcs, spec and logic checks run side by side, so their seconds overlap. The whole
+run is the figure to hold against the budget.
 

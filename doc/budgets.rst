@@ -131,35 +131,46 @@ steps. ``char/characterise.py --jobs 4`` under ``taskset -c 0-3`` then took 733 
 another characterisation held cores 4 to 7, and ``--jobs 6`` under ``taskset -c 2-7``
 took 371 s while a CI run held cores 0 and 1.
 
+The 8-core column is ``.ci/run`` of commit ``c8ca42f`` in a clean clone with an empty HOME,
+the 2-core column that of ``575bd7d`` under ``taskset -c 0,1``. The two commits differ in
+the stand-in reference's supply and in the committed Liberty, not in the work done.
+
 .. list-table::
    :header-rows: 1
-   :widths: 46 14 40
+   :widths: 40 12 12 36
 
-   * - Stage, ``.ci/run`` of ``575bd7d`` under ``taskset -c 0,1``
+   * - Stage
+     - 8 cores
      - 2 cores
      - Note
    * - pytest
+     - 103
      - 140
      - 268 cases, 5 of them listed misses
    * - characterisation
+     - 267
      - 1142
-     - ``--jobs 2``, as the characteriser printed it
+     - ``--jobs`` set to the cores, as the characteriser printed it
    * - signoff logic
+     - 13
      - 137
      - ran beside the other simulations
    * - signoff arcs
+     - 66
      - 633
      - 826 items at three corners
    * - signoff spec
+     - 379
      - 803
      -
    * - signoff faults
+     - 90
      - 150
      - five planted faults
    * - whole ``.ci/run``
+     - 895
      - 2313
-     - 21 minutes left of the budget
+     - 21 minutes left of the budget on 2 cores
 
 The arcs, spec and logic checks run side by side, so their seconds overlap. The whole
 run is the figure to hold against the budget.
-

@@ -627,15 +627,11 @@ def excursion(times, values, start, stay, direction):
     return max([0.0] + [(stay - value) * direction for moment, value in zip(times, values) if moment >= start])
 
 
-def difference(wave):
-    return [true - complement for true, complement in zip(wave["v(q)"], wave["v(q_n)"])]
-
-
 def judge(test, reference, rails, stored, switches, events, starts):
-    """whether the cell stores as in the reference run: both outputs end at the stored value; an
-    output edge is judged on Q - Q_N, its delay from its event pushed out under 1 % and with no
-    bounce 1 % of the pair's swing beyond the reference; held outputs each move under 1 % of the
-    swing beyond the reference"""
+    """whether the cell stores as in the reference run: both outputs end at the stored value; when
+    the cell switches, Q is judged single-ended at 50 % of its own levels, as the arcs check measures
+    a delay: its delay from its event pushed out under 1 % and no bounce 1 % of the swing beyond the
+    reference; held outputs each move under 1 % of the swing beyond the reference"""
     low, high = rails
     swing = high - low
     stop = test.time[-1]
@@ -644,22 +640,23 @@ def judge(test, reference, rails, stored, switches, events, starts):
             return False, f"{output} does not end at {value}"
     direction = 1 if stored else -1
     if switches:
-        trace, kept = difference(test), difference(reference)
-        moment = first_crossing(test.time, trace, 0.0, direction, starts[0])
-        kept_moment = first_crossing(reference.time, kept, 0.0, direction, starts[1])
-        if kept_moment is None:
-            raise CharError("Q - Q_N does not switch in the reference run")
-        if moment is None:
-            return False, "Q - Q_N does not switch"
+        try:
+            kept_moment = output_edge(reference, rails, "Q", stored, starts[1], reference.time[-1])[0]
+        except CharError as error:
+            raise CharError(f"in the reference run {error}")
+        try:
+            moment = output_edge(test, rails, "Q", stored, starts[0], stop)[0]
+        except CharError as error:
+            return False, str(error)
         delay, kept_delay = moment - events[0], kept_moment - events[1]
         if kept_delay <= 0:
-            raise CharError("Q - Q_N switches ahead of its event in the reference run")
+            raise CharError("Q switches ahead of its event in the reference run")
         if delay > kept_delay * (1 + PUSH_OUT):
             return False, f"pushed out {100 * (delay / kept_delay - 1):.2f} %"
-        bounce = retreat(test.time, trace, moment, direction)
-        kept_bounce = retreat(reference.time, kept, kept_moment, direction)
-        if bounce - kept_bounce > GLITCH * 2 * swing:
-            return False, f"Q - Q_N bounces {1000 * bounce:.1f} mV"
+        bounce = retreat(test.time, test[VOLTAGE["Q"]], moment, direction)
+        kept_bounce = retreat(reference.time, reference[VOLTAGE["Q"]], kept_moment, direction)
+        if bounce - kept_bounce > GLITCH * swing:
+            return False, f"Q bounces {1000 * bounce:.1f} mV"
         return True, "stores"
     for output, value in (("Q", stored), ("Q_N", 1 - stored)):
         sense = 1 if value else -1
@@ -743,29 +740,39 @@ def halfway(shared, alone):
     return tuple((a + b) / 2 for a, b in zip(shared, alone))
 
 
-def delay_task(setting, environment, related, new, output, loads):
+def delay_task(setting, environment, related, new, loads):
+    """both outputs' tables for one related pin and edge: a run with the same load on both outputs
+    serves both, and each output has a run of its own with the other unloaded"""
     flop = is_flop(setting.cell)
-    value = new if output == "Q" else 1 - new
-    runs, edges = [], []
+    runs, edges = [], {}
     for slew_index, slew in enumerate(SLEWS_PS):
         for load_index, load in enumerate(loads):
-            for shared in (True, False):
-                name = f"s{slew_index}l{load_index}{'shared' if shared else 'alone'}"
+            for name, output, shared in ((f"s{slew_index}l{load_index}shared", "Q", True),
+                                         (f"s{slew_index}l{load_index}alone_q", "Q", False),
+                                         (f"s{slew_index}l{load_index}alone_q_n", "Q_N", False)):
                 run, edge = delay_run(name, flop, related, new, slew, output, load, shared)
                 runs.append(run)
-                edges.append(edge)
-    title = f"delay_{related}_{'rise' if new else 'fall'}_{output}"
+                edges[name] = (run, edge)
+    title = f"delay_{related}_{'rise' if new else 'fall'}"
     waves = simulate(setting, title, runs, environment)
-    table = {}
-    for run, edge in zip(runs, edges):
-        try:
-            table[run.name] = measure_delay(waves[run.name], setting, run, edge, output, value)
-        except CharError as error:
-            raise CharError(f"{title} {run.name}: {error}")
-    grid = [[halfway(table[f"s{s}l{l}shared"], table[f"s{s}l{l}alone"]) for l in range(len(loads))]
-            for s in range(len(SLEWS_PS))]
-    return {"delay": [[cell[0] for cell in row] for row in grid], "slew": [[cell[1] for cell in row] for row in grid],
-            "energy": [[cell[2] for cell in row] for row in grid], "value": value}
+    tables = {}
+    for output in OUTPUTS:
+        value = new if output == "Q" else 1 - new
+        suffix = output.lower()
+        table = {}
+        for name in (f"s{s}l{l}{kind}" for s in range(len(SLEWS_PS)) for l in range(len(loads))
+                     for kind in ("shared", f"alone_{suffix}")):
+            run, edge = edges[name]
+            try:
+                table[name] = measure_delay(waves[name], setting, run, edge, output, value)
+            except CharError as error:
+                raise CharError(f"{title} {name} {output}: {error}")
+        grid = [[halfway(table[f"s{s}l{l}shared"], table[f"s{s}l{l}alone_{suffix}"]) for l in range(len(loads))]
+                for s in range(len(SLEWS_PS))]
+        tables[output] = {"delay": [[cell[0] for cell in row] for row in grid],
+                          "slew": [[cell[1] for cell in row] for row in grid],
+                          "energy": [[cell[2] for cell in row] for row in grid], "value": value}
+    return tables
 
 
 def constraint_task(setting, environment, check, new, clock_index, data_index):
@@ -981,10 +988,8 @@ def characterise(project, corner_names, cells, jobs, work, netlists, kit_root):
             related_pins = ["CK"] if is_flop(cell) else ["D", "CK"]
             for related in related_pins:
                 for new in (1, 0):
-                    for output in OUTPUTS:
-                        tasks[(cell, name, ("delay", related, new, output))] = (
-                            lambda s=setting, r=related, n=new, o=output, a=axis:
-                            delay_task(s, environment, r, n, o, a))
+                    tasks[(cell, name, ("delay", related, new))] = (
+                        lambda s=setting, r=related, n=new, a=axis: delay_task(s, environment, r, n, a))
             for check in ("setup", "hold"):
                 for new in (1, 0):
                     for clock_index in range(len(CONSTRAINT_SLEWS_PS)):
@@ -1000,8 +1005,8 @@ def characterise(project, corner_names, cells, jobs, work, netlists, kit_root):
         for cell in cells:
             if f"{cell}/{name}" in pool.failures or (cell, name, "walk") not in walks:
                 continue
-            delays = {key[2][1:]: value for key, value in measured.items() if key[:2] == (cell, name)
-                      and key[2][0] == "delay"}
+            delays = {key[2][1:] + (output,): table for key, value in measured.items()
+                      if key[:2] == (cell, name) and key[2][0] == "delay" for output, table in value.items()}
             constraints = {}
             for check in ("setup", "hold"):
                 for new in (1, 0):

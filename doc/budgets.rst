@@ -174,3 +174,9 @@ the stand-in reference's supply and in the committed Liberty, not in the work do
 
 The arcs, spec and logic checks run side by side, so their seconds overlap. The whole
 run is the figure to hold against the budget.
+
+``.ci/run`` of commit ``76e35a7`` under ``taskset -c 0,1`` in a clean clone with an empty
+HOME took 3012 s (50.2 minutes): characterisation 1287 s, arcs 1118 s, spec 1317 s and
+logic 186 s. The arcs check grew from 633 s because it now also simulates leakage, with
+the stand-in reference on a source of its own. That left 9.8 minutes of the budget on 2
+cores.

@@ -538,11 +538,19 @@ where a check or budget would be wrong, low where only a report would be.
        supplies' energy (-103.9 fJ), though a CML output charges its load from GND
        through RL over 0.3 V.
      - Medium
-     - None yet. The characteriser asks for under 1 % push-out of the differential delay,
-       which the check does not, and a few fJ per edge is of the size of the tail
-       current's drift as the HBTs heat. Each miss stands in ``signoff/pending`` with its
-       figures, the CV2 item as a ``tool:`` row.
-     - The arcs check, 814 of 826 items passing.
+     - Setup: the characteriser judged push-out on Q - Q_N, where Q_N's edge is pushed
+       out first (2.9 % at 36.64 ps, Q 0 %). It now judges Q single-ended at 50 % of its
+       own levels, as the check measures a delay, and both setup items pass. Hold of the
+       two latches: a held output may move 1 % of the swing beyond the reference run;
+       at the check's point it moves 11.9 and 13.7 mV more, which the check's run does
+       not count as a glitch; listed. Energy: the supply charge of one CK edge of
+       cml_dff_dup_nx1_i1p5 at tt, above a baseline stepped at the edge, is -8.7 fJ over
+       200 ps and -3.0 fJ over 1000 ps on the characteriser's waveforms, so the figure
+       depends on the window and is not settled; the 8 items are listed, the CV2 item as
+       a ``tool:`` row.
+     - The arcs check: 814 of 826 items passing before, 816 of 828 after the setup change
+       (``signoff run signoff/gleam.toml --only arcs,liberty`` on the libraries of that
+       change).
    * - L4
      - Pin capacitance was held only to the arcs check's own charge-over-swing run.
      - Low

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# doc/pin_cap_second.py [--lib lib/gleam_tt.lib] [--cell cml_lat_nx1_i0p5] [--pin D]
+# doc/pin_cap_second.py [--lib lib/gleam_tt.lib] [--cell cml_lat_nx1_i0p5] [--config signoff/gleam.toml]
+# second opinion on the capacitance of pin D at tt, with the VBT fixture of the configuration
 import argparse
 import os
 import re
@@ -10,12 +11,15 @@ import tempfile
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
 import liberty  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
+import characterise  # noqa: E402
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 TOLERANCE = 0.30
 POINTS = 7
 DEVICE_CAPS = ("cbe", "cbc", "cbex", "cbcx")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-PAIRS = {"D": "D_N", "D_N": "D"}
+PIN = "D"
 
 
 def fail(message):
@@ -61,14 +65,15 @@ def bases(path, pin):
     return found
 
 
-def deck(netlist, cell, devices, levels):
+def deck(netlist, cell, devices, levels, fixture, corner):
+    vbe = corner.params["vbe"]
     lines = ["* pin capacitance of one input from the model's junction and diffusion capacitances",
              f".lib {KIT}/models/cornerHBT.lib hbt_typ", f".lib {KIT}/models/cornerRES.lib res_typ",
-             f".include {netlist}", ".param vbe=0.845", "Vee vee 0 -3.3",
-             "Vswing nswing 0 -0.3", "XRLREF 0 nswing vee rppd w=1u l=2.065u b=0", "FREF 0 vbt Vswing 1",
-             "XQREF vbt vbt nref vee npn13G2 Nx=1", "XREREF nref vee vee rppd w=1u l=3.62u b=0",
-             "Vd d 0 0", "Bdn dn 0 v = -0.3 - v(d)", "Vck ck 0 -0.845", "Vckn ckn 0 -1.145",
-             f"X1 d dn ck ckn q qn vbt 0 vee {cell}", ".control", "set num_threads=1"]
+             f".include {netlist}", f".param vdd={corner.vdd:g}", f".param vbe={vbe:g}",
+             f"Vee VEE 0 {-corner.vdd:g}"]
+    lines += [line for line in fixture.strip().splitlines() if line.strip()]
+    lines += ["Vd d 0 0", "Bdn dn 0 v = -0.3 - v(d)", f"Vck ck 0 {-vbe:g}", f"Vckn ckn 0 {-0.3 - vbe:g}",
+              f"X1 d dn ck ckn q qn VBT GND VEE {cell}", ".control", "set num_threads=1"]
     for level in levels:
         lines += [f"alter vd dc = {level}", "op"]
         for device in devices:
@@ -91,11 +96,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lib", default=os.path.join(ROOT, "lib", "gleam_tt.lib"))
     parser.add_argument("--cell", default="cml_lat_nx1_i0p5")
-    parser.add_argument("--pin", default="D")
+    parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "gleam.toml"))
     parser.add_argument("--netlist", default=None)
     args = parser.parse_args()
-    if args.pin != "D":
-        fail("only D is wired in the deck")
+    args.pin = PIN
+    try:
+        project = characterise.load_project(args.config)
+        corner = project.corners["tt"]
+        corner.params["vbe"]
+    except characterise.CharError as error:
+        fail(str(error))
+    except KeyError as error:
+        fail(f"{args.config}: the tt corner has no {error}")
     netlist = args.netlist or os.path.join(ROOT, "build", "extracted", f"{args.cell}.spice")
     try:
         table = library_cap(args.lib, args.cell, args.pin)
@@ -113,7 +125,7 @@ def main():
                 f"osdi '{KIT}/osdi/{m}'\n" for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
         path = os.path.join(folder, "cap.sp")
         with open(path, "w") as handle:
-            handle.write(deck(os.path.abspath(netlist), args.cell, devices, levels))
+            handle.write(deck(os.path.abspath(netlist), args.cell, devices, levels, project.fixture, corner))
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600,
                                 env=dict(os.environ, SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1"))
     found = {}

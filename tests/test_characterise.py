@@ -203,6 +203,25 @@ def test_push_out_either_side_of_one_percent(share, stores):
     assert ok is stores, why
 
 
+def test_push_out_is_judged_on_q_alone():
+    # Q_N late by 5 % while Q keeps its time: the arcs check measures Q single-ended, and so does judge
+    times = grid(400.0, 0.05)
+    kept = pair(times, 20.0)
+    late = pair(times, 21.0)
+    test = wave(times, q=kept["v(q)"], q_n=late["v(q_n)"])
+    ok, why = char.judge(test, kept, RAILS, 1, True, (100.0, 100.0), (50.0, 50.0))
+    assert ok, why
+    test = wave(times, q=late["v(q)"], q_n=kept["v(q_n)"])
+    assert char.judge(test, kept, RAILS, 1, True, (100.0, 100.0), (50.0, 50.0))[0] is False
+
+
+def test_a_reference_run_that_does_not_switch_fails_the_search():
+    times = grid(400.0, 0.05)
+    still = wave(times, q=lambda moment: 0.0, q_n=lambda moment: -0.3)
+    with pytest.raises(char.CharError, match="reference run"):
+        char.judge(still, still, RAILS, 1, True, (100.0, 100.0), (50.0, 50.0))
+
+
 @pytest.mark.parametrize("extra, stores", [(0.0099, True), (0.0101, False)])
 def test_bounce_either_side_of_one_percent_of_the_pair(extra, stores):
     times = grid(400.0, 0.05)

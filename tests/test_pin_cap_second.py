@@ -45,3 +45,9 @@ def test_committed_tt_library():
     result = run("python3", SCRIPT)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "second = " in result.stdout
+
+
+def test_missing_configuration_fails(tmp_path):
+    result = run("python3", SCRIPT, "--config", tmp_path / "none.toml")
+    assert result.returncode != 0
+    assert "pin_cap_second.py:" in result.stderr

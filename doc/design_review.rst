@@ -7,11 +7,12 @@ finding of the review of the plan changes made with the first cell (V1 to V10) a
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
 made while the duplicated cells were built (D1 to D3), while they were characterised
 (B1 to B4), while the VBT track got its own check (K1) and while the Liberty was
-characterised (L1 to L4). A row gives the failing case, how severe it
+characterised (L1 to L4) and while cml_bias was planned (G1 to G3). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
-the kit's typical models and VEE at -3.3 V.
+the kit's typical models and VEE at -3.3 V, except the ``bias_template`` decks, run on
+2026-12-20 at tt, ss and ff with their supplies and temperatures.
 Severity is high where a cell would fail its specification or sign-off silently, medium
 where a check or budget would be wrong, low where only a report would be.
 
@@ -557,7 +558,35 @@ where a check or budget would be wrong, low where only a report would be.
      - ``doc/pin_cap_second.py`` takes D of cml_lat_nx1_i0p5 at tt: the extracted
        netlist's capacitance on D plus the model's Cbe and Cbc of the npn13G2 on D,
        charge over swing in 7 operating points, within 30 % of the table (5.903 against
-       6.895 fF).
+       6.887 fF in the library of ``8ffb651``).
      - ``tests/test_pin_cap_second.py``: the limit from both sides, either order of the
        levels, a missing and a garbled library, a missing netlist, the committed tt
        library.
+   * - G1
+     - The template cannot draw a reference for cml_bias. Every rppd has one end on GND
+       (at most 2.065 um long) or on VEE (at most 3.62 um), and IMRPPD (1.2 mA per um of
+       width) caps its drop at about 0.68 V and 1.2 V whatever the width. A divider
+       across the supply, or a bandgap with resistors between inner nodes, does not fit.
+     - High
+     - None yet. The template needs resistors between inner nodes and longer than its
+       bands before cml_bias can be drawn.
+     - Not built yet (``library:cell:cml_bias``).
+   * - G2
+     - With an ideal 0.3 V reference, a replica loop drawn to that rule (13 npn13G2 and
+       7 rppd, 1.76 mA of its own at tt) holds the swing at tt (0.299 V for both drives
+       at fanout 1 and with 8 more 1.5 mA tails) but not at ss and -40 C (0.244 and
+       0.242 V) or at ff and 125 C (0.368 and 0.371 V). Its amplifier drives VBT from a
+       GND-ended load, which spans at most 0.68 V, while the driving level must move by
+       0.86 V over supply and temperature.
+     - High
+     - None in this template (G1).
+     - ``make review``: ``bias_template_tt``, ``_ss`` and ``_ff``.
+   * - G3
+     - The tail current row (within 10 % of nominal) and the swing row of cml_bias cannot
+       both hold, because holding Itail x RL = 0.30 V makes the current follow the rppd
+       load's corner. In the replica loop of G2 at ff and -40 C the swings are 0.302 and
+       0.312 V while the tails run at 0.553 mA (+10.6 %) and 1.698 mA (+13.2 %).
+     - Medium
+     - None. Neither row is eased; the current row will stand in ``signoff/pending``
+       at the corners where it misses once the cell is built.
+     - ``make review``: ``bias_template_ff``.

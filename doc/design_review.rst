@@ -7,7 +7,7 @@ finding of the review of the plan changes made with the first cell (V1 to V10) a
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
 made while the duplicated cells were built (D1 to D3), while they were characterised
 (B1 to B4), while the VBT track got its own check (K1) and while the Liberty was
-characterised (L1 to L4) and while cml_bias was planned (G1 to G3). A row gives the failing case, how severe it
+characterised (L1 to L4) and while cml_bias was planned (G1 to G4). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -590,3 +590,15 @@ where a check or budget would be wrong, low where only a report would be.
      - None. Neither row is eased; the current row will stand in ``signoff/pending``
        at the corners where it misses once the cell is built.
      - ``make review``: ``bias_template_ff``.
+   * - G4
+     - A bias from a Brokaw bandgap (11 npn13G2, 12 rppd, 2.78 mA of its own at tt)
+       holds the swing of both drives between 0.283 and 0.316 V at fanout 1 and with 8
+       more 1.5 mA tails at tt, and at ss and ff at -40 and 125 C. The swing is a bandgap
+       voltage times a ratio of rppd. Nine
+       of its resistors cannot be drawn in the template: five have no end on a rail and
+       four are longer than their band (up to 12 um). The tail currents miss G3's row at
+       ss and 125 C with the 8 tails (-10.1 % and -11.4 %) and at ff (+11.6 % to +14.8 %).
+     - High
+     - The circuit cml_bias is to follow, once the template draws resistors between
+       inner nodes and longer than its bands.
+     - ``make review``: ``bias_bandgap_tt``, ``_ss`` and ``_ff``.

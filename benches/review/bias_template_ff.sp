@@ -3,7 +3,9 @@
 .lib cornerHBT.lib hbt_bcs
 .lib cornerRES.lib res_bcs
 .param vdd=3.465
-.include ../../benches/review/bias_template.inc
+.include ../../benches/review/bias_bench.inc
+.include ../../benches/review/bias_template.cir
+Xbias vbt 0 veebias bias_template
 
 .control
 set num_threads=1

@@ -131,7 +131,8 @@ layout template, and this plan, and nothing else. Its findings and what becomes 
      - High
      - Adopted. XQD gets a base-current helper (a follower from its collector onto VBT,
        its own collector on a diode to keep Vce under 1.6 V), and ss at fanout 9 is
-       rerun.
+       rerun. A first try kept the swing rows but took XQF past the Vce and forward Vbc
+       limits, so the helper is not in the circuit yet.
    * - P2
      - The tail current rows would stand in ``signoff/pending`` at ss and ff.
      - High

@@ -180,3 +180,9 @@ HOME took 3012 s (50.2 minutes): characterisation 1287 s, arcs 1118 s, spec 1317
 logic 186 s. The arcs check grew from 633 s because it now also simulates leakage, with
 the stand-in reference on a source of its own. That left 9.8 minutes of the budget on 2
 cores.
+
+``.ci/run`` of commit ``8ffb651`` under ``taskset -c 0,1`` in a clean clone with an empty
+HOME took 2989 s (49.8 minutes), with pytest 156 s, the characterisation 1316 s, logic
+176 s, arcs 1003 s, spec 1205 s and faults 227 s. The characterisation at that commit runs
+one delay deck for both outputs of an arc, which did not shorten it on 2 cores. The next
+cell or fixture that adds simulations must be timed on 2 cores before it lands.

@@ -149,3 +149,13 @@ power and swing of cml_lat_nx1_i0p5 against Itail x VEE and Itail x RL at tt, an
 the toggle rate of cml_dff_dup_nx1_i0p5 at tt in a second transient
 (`doc/toggle_second.py`), and writes nothing when one of them disagrees. The datasheet
 names the commit and date of its run, so signoff does not hold it equal to a rebuilt one.
+
+## Tail bias
+
+cml_bias is not built yet, and every bench, check and characterisation takes VBT from
+the stand-in reference. Its circuit, a Brokaw bandgap whose tail replica sets VBT, holds
+the swing of both drives at every corner at schematic level, but nine of its resistors
+have no rail end or are longer than the template's bands allow. The template change it
+needs, the cell and its sign-off are planned in `doc/bias_plan.rst`. `make review` runs
+the schematic decks of that circuit (`bias_bandgap_*`) and of a replica loop drawn to
+today's resistor rule (`bias_template_*`).

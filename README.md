@@ -156,6 +156,6 @@ cml_bias is not built yet, and every bench, check and characterisation takes VBT
 the stand-in reference. Its circuit, a Brokaw bandgap whose tail replica sets VBT, holds
 the swing of both drives at every corner at schematic level, but nine of its resistors
 have no rail end or are longer than the template's bands allow. The template change it
-needs, the cell and its sign-off are planned in `doc/bias_plan.rst`. `make review` runs
+needs, the cell and its sign-off are planned in "cml_bias plan" in `doc/`. `make review` runs
 the schematic decks of that circuit (`bias_bandgap_*`) and of a replica loop drawn to
 today's resistor rule (`bias_template_*`).

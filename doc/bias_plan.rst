@@ -12,51 +12,70 @@ Circuit
 A Brokaw core (XQ1 with one emitter, XQ2 with eight, XR2 between their emitters, XR1 to
 VEE) runs at about 0.15 mA a side. XQ1C and XQ2C cascode it, so its Vce stays under 1 V at
 any supply. A pair (XQB1, XQB2) compares the collectors and drives the follower XQF, which
-holds the core bases B at the bandgap voltage above VEE. XRUP and the diode XQS hold B2 one
-Vbe above B, and the chain XRA, XQD (two emitters, 1 mA) and two 0.5 mA tail emitter
-resistors in parallel hangs from B2. VBT is the collector and base of XQD, so every tail on
-VBT copies the current of that replica, and
+holds the core bases B at the bandgap voltage above VEE. XRUP feeds S, which the diodes
+XQS2 and XQS hold two Vbe above B. From S the chain XRA, XQDC, XQD and XR5 forms a
+replica of a tail at 0.25 mA, with XR5 twice RE. The follower XQH drives VBT from the
+replica's collector node and supplies the base current of every tail, so the fanout
+hardly moves VBT, and XRH holds its own current near 0.6 mA. XQK takes a seventh of the
+current of the level diodes out of the replica, which cancels most of the swing's
+dependence on vdd. Every tail on VBT copies the replica's current, so the swing is a
+bandgap voltage times a ratio of rppd, with no loop closed around VBT. XRUP and the
+level diodes pull the core out of its zero-current state on the supply ramp, so no other
+start-up element is needed.
 
-    swing = V_BG x RL / (2 RA + RE)
-
-a bandgap voltage times a ratio of rppd. No loop closes around VBT. XRUP and XQS pull the
-core out of its zero-current state on the supply ramp, so no other start-up element is
-needed.
+The cell has 16 npn13G2 and 13 rppd. Its figures, from ``make review``:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 22 48
 
-   * - Figure (``make review``)
+   * - Figure
      - Value
      - Condition
    * - swing, both drives
-     - 0.283 to 0.316 V
+     - 0.282 to 0.318 V
      - tt, ss and ff at -40 and 125 C, fanout 1 and 9
-   * - own supply current
-     - 2.78 mA
-     - tt, 27 C
+   * - swing over vdd
+     - 0.8 % and 1.3 %
+     - 0.5 and 1.5 mA latch, tt, vdd 3.135 to 3.465 V
+   * - swing from fanout 1 to 9
+     - at most 0.7 %
+     - 1.5 mA latch, ss, 125 C
    * - tail current, 0.5 / 1.5 mA
-     - -10.1 / -11.4 %
+     - -10.5 / -11.8 %
      - ss, 125 C, fanout 9 (row G3)
    * - tail current, 0.5 / 1.5 mA
-     - +11.6 to +14.8 %
-     - ff, -40 and 125 C (row G3)
+     - +12.5 / +15.2 %
+     - ff, -40 C (row G3)
+   * - largest Vce, forward Vbc
+     - 1.439 V, 0.272 V
+     - XQF at ff and 125 C, XQH at ss and -40 C
+   * - largest rppd current
+     - 0.97 mA per um
+     - XRBT, ff, -40 C
+   * - VBT within 1 % after a 1 ns ramp
+     - 1.00 to 1.23 ns
+     - every corner and temperature
+   * - settling to 1 mV after a fanout step
+     - 0.19 to 0.37 ns
+     - eight 1.5 mA tails on and off, 100 ps edges
+   * - own supply current
+     - 2.85 mA
+     - tt, 27 C
 
-Fanout 9 in these figures is nine 1.5 mA tails on VBT (the 1.5 mA latch and eight more)
-beside the 0.5 mA latch; fanout 1 is the two latches alone. VBT is not buffered, so the
-fanout's base current costs up to 3.5 % of the swing (ss, 125 C). Start-up from a 1 ns supply ramp, settling after a fanout step and
-the loop's phase margin were run at schematic level outside the repository. They are to
-be rerun as benches of the cell.
+Fanout 9 is nine 1.5 mA tails on VBT (the 1.5 mA latch and eight more) beside the 0.5 mA
+latch; fanout 1 is the two latches alone. The start-up decks integrate with gear, because
+the default method stalls on the self-heating of a switched-off tail at some corners. The
+loop gain and phase margin of the core and of XQH were not run.
 
 Free resistors
 --------------
 
 Today every rppd stands upright in a band with one end on a rail: GND above the ring, at
 most 2.065 um long, or VEE below it, at most 3.62 um. IMRPPD (1.2 mA per um of width)
-then caps its drop near 0.68 V and 1.2 V. Nine of the twelve resistors of the circuit
-break that rule: five have no end on a rail (XR2, XRC1, XRC2, XRFC, XRA) and four are
-longer than their band (XRBT, XRN, XRBL and XRUP, up to 12 um).
+then caps its drop near 0.68 V and 1.2 V. Twelve of the thirteen resistors of the circuit
+break that rule: six have no end on a rail (XR2, XRC1, XRC2, XRFC, XRA, XRHC) and six are
+longer than their band (XRBT, XRBL, XRN, XRUP, XR5 and XRH, up to 12 um).
 
 A free resistor lies along x in a band. Both heads are Metal1 boxes at its ends, each with
 a Metal2 stub to the nearest channel (channel 0 from the lower band, the top channel from
@@ -70,8 +89,8 @@ x.
   of its width plus the implant and SalBlock margins, and puts both head stubs on the wire
   length of their nets.
 - The stack keeps its rows, and a free resistor's width and margins must fit its band's
-  height. The widest in the circuit are 2 um (XRN, XRUP, XRA), which is to be checked
-  against the upper band first, the shorter one.
+  height. The widest in the circuit are 2 um (XRFC, XRN, XRUP, XRHC), which is to be
+  checked against the upper band first, the shorter one.
 - The router stubs both heads, with the via count of the net's current. IMRPPD is held on
   each resistor's own current, not on the drive's Itail.
 - The drawing places the rppd PCell turned by 90 degrees. The plan's head metal check
@@ -84,13 +103,13 @@ x.
 Cell
 ----
 
-cml_bias is one variant at the 0.5 mA drive, of two stages: the core with its cascodes and
-amplifier, and the follower with the VBT replica. Its ports are VBT (OUTPUT, ANALOG), GND
+cml_bias is one variant at the 0.5 mA drive, of three stages: the core with its cascodes,
+the amplifier with XQF, and the level diodes with the replica and XQH. Its ports are VBT (OUTPUT, ANALOG), GND
 and VEE, and its LEF, CDL (hand-written, ``cells/cml_bias.cdl.in``) and Verilog (a module
 with no logic) follow the other cells. Today the router reaches VBT only from tail bases,
-through a stub down to the Metal3 track. In cml_bias VBT is also a collector, a base of a
-diode and a resistor head, so the router must route VBT in the channels and land it once
-on the track.
+through a stub down to the Metal3 track. In cml_bias VBT is also XQH's emitter and a
+resistor head, so the router must route VBT in the channels and land it once on the
+track.
 
 Sign-off
 --------
@@ -107,8 +126,8 @@ Sign-off
 - The bias track check runs on cml_bias too, and the fault ``vbt_on_rail`` is applied
   again after the template change. The second opinion compares VBT at tt with Vbe(0.5 mA)
   + 0.5 mA x RE from the model and fails beyond 20 mV.
-- Every deck of the characterisation, the arcs check and the benches gains 11 HBTs and
-  12 rppd. The 2-core CI took 50 minutes before this change, so the characterisation and
+- Every deck of the characterisation, the arcs check and the benches gains 16 HBTs and
+  13 rppd. The 2-core CI took 50 minutes before this change, so the characterisation and
   the CI must be timed on 2 cores with the bias fixture before it lands.
 
 Review
@@ -129,10 +148,8 @@ layout template, and this plan, and nothing else. Its findings and what becomes 
      - The issue asks for a buffer or base-current helper on VBT; the plan has none, and
        the fanout costs 3.5 % of the swing at ss and 125 C.
      - High
-     - Adopted. XQD gets a base-current helper (a follower from its collector onto VBT,
-       its own collector on a diode to keep Vce under 1.6 V), and ss at fanout 9 is
-       rerun. A first try kept the swing rows but took XQF past the Vce and forward Vbc
-       limits, so the helper is not in the circuit yet.
+     - Adopted. XQH drives VBT from the replica's collector node, its collector on the
+       diode XQHC. The fanout now costs at most 0.7 % of the swing.
    * - P2
      - The tail current rows would stand in ``signoff/pending`` at ss and ff.
      - High
@@ -142,13 +159,15 @@ layout template, and this plan, and nothing else. Its findings and what becomes 
    * - P3
      - Start-up, settling and phase margin have no bench or row of the sign-off.
      - High
-     - Adopted. The bias bench runs the 1 ns ramp and a fanout step at tt, ss and ff at
-       -40 and 125 C as binding rows, and the loop gain at tt.
+     - Adopted. The start-up decks of ``make review`` run the ramp and the step at every
+       corner; with the cell they become binding rows of its bench. The loop gain is
+       still to be run.
    * - P4
      - cml_bias has no headroom rows; XQF's collector is not stated.
      - High
-     - Adopted. XQF collects through the diode XQFC and XRFC. The headroom bench covers
-       all 11 HBTs, and the datasheet states their largest Vce and Vbc.
+     - Adopted. XQF collects through the diode XQFC and XRFC. The headroom decks of
+       ``make review`` cover all 16 HBTs and every rppd's current; with the cell the
+       datasheet states them.
    * - P5
      - A 2 um wide free resistor does not fit the upper band with Sal.b.
      - Medium
@@ -191,7 +210,7 @@ layout template, and this plan, and nothing else. Its findings and what becomes 
        Metal3 track; the bias track check runs on cml_bias too, and the fault is
        reapplied.
    * - P13
-     - The bias's own 2.78 mA must stay out of each cell's power, and the larger decks
+     - The bias's own current must stay out of each cell's power, and the larger decks
        have no time budget.
      - Medium
      - Adopted. The fixture's cml_bias takes its supply from a source of its own, as the

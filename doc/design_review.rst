@@ -591,14 +591,18 @@ where a check or budget would be wrong, low where only a report would be.
        at the corners where it misses once the cell is built.
      - ``make review``: ``bias_template_ff``.
    * - G4
-     - A bias from a Brokaw bandgap (11 npn13G2, 12 rppd, 2.78 mA of its own at tt)
-       holds the swing of both drives between 0.283 and 0.316 V at fanout 1 and with 8
-       more 1.5 mA tails at tt, and at ss and ff at -40 and 125 C. The swing is a bandgap
-       voltage times a ratio of rppd. Nine
-       of its resistors cannot be drawn in the template: five have no end on a rail and
-       four are longer than their band (up to 12 um). The tail currents miss G3's row at
-       ss and 125 C with the 8 tails (-10.1 % and -11.4 %) and at ff (+11.6 % to +14.8 %).
+     - A bias from a Brokaw bandgap with a base-current helper on VBT (16 npn13G2, 13
+       rppd, 2.85 mA of its own at tt) holds the swing of both drives between 0.282 and
+       0.318 V at fanout 1 and with 8 more 1.5 mA tails at tt, and at ss and ff at -40
+       and 125 C. Over vdd 3.135 to 3.465 V at tt the swing moves 0.8 % (0.5 mA) and
+       1.3 % (1.5 mA). Its largest Vce is 1.439 V and its largest forward Vbc 0.272 V, and
+       VBT is within 1 % 1.23 ns after a 1 ns supply ramp at the latest. Twelve of its 13
+       resistors cannot be drawn in the template: six have no end on a rail and six are
+       longer than their band (up to 12 um). The tail currents miss G3's row at ss and
+       125 C with the 8 tails (-10.5 % and -11.8 %) and at ff and -40 C (+12.5 % and
+       +15.2 %).
      - High
      - The circuit cml_bias is to follow, once the template draws resistors between
        inner nodes and longer than its bands.
-     - ``make review``: ``bias_bandgap_tt``, ``_ss`` and ``_ff``.
+     - ``make review``: ``bias_bandgap``, ``bias_start`` and ``bias_headroom`` decks at
+       tt, ss and ff.

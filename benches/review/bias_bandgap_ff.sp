@@ -1,4 +1,4 @@
-* Brokaw-bandgap bias, beyond the template's resistor rule, at ff, fanout 1 and 9
+* Brokaw-bandgap bias with base-current helper, at ff, fanout 1 and 9
 
 .lib cornerHBT.lib hbt_bcs
 .lib cornerRES.lib res_bcs

@@ -11,8 +11,9 @@ characterised (L1 to L4) and while cml_bias was planned (G1 to G4). A row gives 
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
-the kit's typical models and VEE at -3.3 V, except the ``bias_template`` decks, run on
-2026-12-20 at tt, ss and ff with their supplies and temperatures.
+the kit's typical models and VEE at -3.3 V, except the ``bias_template``,
+``bias_bandgap``, ``bias_start`` and ``bias_headroom`` decks, run on 2026-12-20 at tt, ss
+and ff with their supplies and temperatures.
 Severity is high where a cell would fail its specification or sign-off silently, medium
 where a check or budget would be wrong, low where only a report would be.
 

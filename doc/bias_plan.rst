@@ -134,7 +134,8 @@ Review
 ------
 
 One reviewer read the issue, the architecture's sections on supply and levels and on the
-layout template, and this plan, and nothing else. Its findings and what becomes of them:
+layout template, and this plan as first written (with the circuit before XQH, XQK and
+XQS2 were added), and nothing else. Its findings and what becomes of them:
 
 .. list-table::
    :header-rows: 1

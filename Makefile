@@ -124,9 +124,9 @@ pcells:
 review: $(CDL)
 	@mkdir -p build/review
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
-	cd build/review && for deck in mixed_bias output_load fanout vee_drop bias_template_tt bias_template_ss bias_template_ff bias_bandgap_tt bias_bandgap_ss bias_bandgap_ff bias_start_tt bias_start_ss bias_start_ff bias_headroom_tt bias_headroom_ss bias_headroom_ff; do \
+	cd build/review && for deck in mixed_bias output_load fanout vee_drop bias_template_tt bias_template_ss bias_template_ff bias_bandgap_tt bias_bandgap_ss bias_bandgap_ff bias_start_tt bias_start_ss bias_start_ff bias_headroom_tt bias_headroom_ss bias_headroom_ff bias_loop_tt bias_loop_ss bias_loop_ff bias_zout_tt bias_zout_ss bias_zout_ff; do \
 	  PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../benches/review/$$deck.sp > $$deck.log 2>&1 || exit 1; \
-	  grep -E "^(temp|cl|rail|bias|bandgap|start|headroom) " $$deck.log; done
+	  grep -E "^(temp|cl|rail|bias|bandgap|start|headroom|loop|zout) " $$deck.log; done
 
 # the kit's DRC on every tile beside itself and the others, and on two HBTs at
 # a range of pitches; probes of the template, not part of the tests

@@ -59,6 +59,15 @@ The cell has 16 npn13G2 and 13 rppd. Its figures, from ``make review``:
    * - settling to 1 mV after a fanout step
      - 0.19 to 0.37 ns
      - eight 1.5 mA tails on and off, 100 ps edges
+   * - bandgap loop: phase margin
+     - 59 to 91 degrees
+     - loop broken at the base of XQF, every corner, fanout 1 and 9
+   * - bandgap loop: gain margin
+     - 9.3 to 12.0 dB
+     - 9.3 dB at ss and -40 C, with the phase crossing at 69 GHz
+   * - VBT impedance
+     - 39 to 74 ohm at 1 MHz, peak 137 to 207 ohm at 13 to 29 GHz
+     - every corner, fanout 1 and 9
    * - own supply current
      - 2.85 mA
      - tt, 27 C
@@ -66,7 +75,10 @@ The cell has 16 npn13G2 and 13 rppd. Its figures, from ``make review``:
 Fanout 9 is nine 1.5 mA tails on VBT (the 1.5 mA latch and eight more) beside the 0.5 mA
 latch; fanout 1 is the two latches alone. The start-up decks integrate with gear, because
 the default method stalls on the self-heating of a switched-off tail at some corners. The
-loop gain and phase margin of the core and of XQH were not run.
+break of the loop takes XQF's base load off the amplifier's output, and the phase
+crossings lie between 61 and 131 GHz, where the npn13G2 model is least certain, so the
+gain margins are approximate. The local loop of XQH and XQD was not measured apart; the
+impedance of VBT stands for it.
 
 Free resistors
 --------------
@@ -161,8 +173,8 @@ XQS2 were added), and nothing else. Its findings and what becomes of them:
      - Start-up, settling and phase margin have no bench or row of the sign-off.
      - High
      - Adopted. The start-up decks of ``make review`` run the ramp and the step at every
-       corner; with the cell they become binding rows of its bench. The loop gain is
-       still to be run.
+       corner, and the loop decks the bandgap loop's gain and VBT's impedance; with the
+       cell they become binding rows of its bench.
    * - P4
      - cml_bias has no headroom rows; XQF's collector is not stated.
      - High

@@ -186,3 +186,10 @@ HOME took 2989 s (49.8 minutes), with pytest 156 s, the characterisation 1316 s,
 176 s, arcs 1003 s, spec 1205 s and faults 227 s. The characterisation at that commit runs
 one delay deck for both outputs of an arc, which did not shorten it on 2 cores. The next
 cell or fixture that adds simulations must be timed on 2 cores before it lands.
+
+``.ci/run`` of commit ``862ca06``, which adds only documents and review decks to
+``8ffb651``, took 2874 s under ``taskset -c 0,1`` (characterisation 1386 s, logic 224 s,
+arcs 915 s, spec 1060 s, faults 169 s), in a clean clone with an empty HOME. That of
+``596b5fb`` took 1653 s under ``taskset -c 3-7`` on 5 cores (characterisation 622 s, arcs
+217 s, spec 627 s), while a helper's ngspice runs and then the 2-core run shared the
+machine.

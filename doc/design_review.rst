@@ -12,8 +12,8 @@ is, the fix or the reason for none, and the test or run that covers it. "Not bui
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
 the kit's typical models and VEE at -3.3 V, except the ``bias_template``,
-``bias_bandgap``, ``bias_start`` and ``bias_headroom`` decks, run on 2026-12-20 at tt, ss
-and ff with their supplies and temperatures.
+``bias_bandgap``, ``bias_start``, ``bias_headroom``, ``bias_loop`` and ``bias_zout``
+decks, run on 2026-12-20 at tt, ss and ff with their supplies and temperatures.
 Severity is high where a cell would fail its specification or sign-off silently, medium
 where a check or budget would be wrong, low where only a report would be.
 
@@ -597,7 +597,8 @@ where a check or budget would be wrong, low where only a report would be.
        0.318 V at fanout 1 and with 8 more 1.5 mA tails at tt, and at ss and ff at -40
        and 125 C. Over vdd 3.135 to 3.465 V at tt the swing moves 0.8 % (0.5 mA) and
        1.3 % (1.5 mA). Its largest Vce is 1.439 V and its largest forward Vbc 0.272 V, and
-       VBT is within 1 % 1.23 ns after a 1 ns supply ramp at the latest. Twelve of its 13
+       VBT is within 1 % 1.23 ns after a 1 ns supply ramp at the latest. The bandgap loop
+       has 59 to 91 degrees of phase margin and 9.3 to 12.0 dB of gain margin. Twelve of its 13
        resistors cannot be drawn in the template: six have no end on a rail and six are
        longer than their band (up to 12 um). The tail currents miss G3's row at ss and
        125 C with the 8 tails (-10.5 % and -11.8 %) and at ff and -40 C (+12.5 % and
@@ -605,5 +606,5 @@ where a check or budget would be wrong, low where only a report would be.
      - High
      - The circuit cml_bias is to follow, once the template draws resistors between
        inner nodes and longer than its bands.
-     - ``make review``: ``bias_bandgap``, ``bias_start`` and ``bias_headroom`` decks at
-       tt, ss and ff.
+     - ``make review``: ``bias_bandgap``, ``bias_start``, ``bias_headroom``, ``bias_loop``
+       and ``bias_zout`` decks at tt, ss and ff.

@@ -155,7 +155,8 @@ names the commit and date of its run, so signoff does not hold it equal to a reb
 cml_bias is not built yet, and every bench, check and characterisation takes VBT from
 the stand-in reference. Its circuit, a Brokaw bandgap whose tail replica sets VBT, holds
 the swing of both drives at every corner at schematic level, but twelve of its thirteen
-resistors have no rail end or are longer than the template's bands allow. The
-template change it needs, the cell and its sign-off are planned in "cml_bias plan" in
-`doc/`. `make review` runs the schematic decks of that circuit (`bias_bandgap_*`, `bias_start_*`, `bias_headroom_*`)
-and of a replica loop drawn to today's resistor rule (`bias_template_*`).
+resistors have no rail end or are longer than the template's bands allow. The template
+change it needs, the cell and its sign-off are planned in "cml_bias plan" in `doc/`.
+`make review` runs the schematic decks of that circuit (`bias_bandgap_*`, `bias_start_*`,
+`bias_headroom_*`, `bias_loop_*`, `bias_zout_*`) and of a replica loop drawn to today's
+resistor rule (`bias_template_*`).

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
 import liberty  # noqa: E402
@@ -18,7 +19,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 TOLERANCE = 0.30
 POINTS = 7
 DEVICE_CAPS = ("cbe", "cbc", "cbex", "cbcx")
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 PIN = "D"
 
 
@@ -65,12 +66,11 @@ def bases(path, pin):
     return found
 
 
-def deck(netlist, cell, devices, levels, fixture, corner):
+def deck(netlist, cell, devices, levels, fixture, corner, models):
     vbe = corner.params["vbe"]
-    lines = ["* pin capacitance of one input from the model's junction and diffusion capacitances",
-             f".lib {KIT}/models/cornerHBT.lib hbt_typ", f".lib {KIT}/models/cornerRES.lib res_typ",
-             f".include {netlist}", f".param vdd={corner.vdd:g}", f".param vbe={vbe:g}",
-             f"Vee VEE 0 {-corner.vdd:g}"]
+    lines = ["* pin capacitance of one input from the model's junction and diffusion capacitances"] + models
+    lines += [f".include {netlist}", f".param vdd={corner.vdd:g}", f".param vbe={vbe:g}",
+              f"Vee VEE 0 {-corner.vdd:g}"]
     lines += [line for line in fixture.strip().splitlines() if line.strip()]
     lines += ["Vd d 0 0", "Bdn dn 0 v = -0.3 - v(d)", f"Vck ck 0 {-vbe:g}", f"Vckn ckn 0 {-0.3 - vbe:g}",
               f"X1 d dn ck ckn q qn VBT GND VEE {cell}", ".control", "set num_threads=1"]
@@ -99,33 +99,33 @@ def main():
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "gleam.toml"))
     parser.add_argument("--netlist", default=None)
     args = parser.parse_args()
-    args.pin = PIN
     try:
         project = characterise.load_project(args.config)
-        corner = project.corners["tt"]
-        corner.params["vbe"]
+        corner = project.corners.get("tt")
+        if corner is None or "vbe" not in corner.params:
+            fail(f"{args.config}: no tt corner with a vbe parameter")
+        models = characterise.model_lines(KIT_ROOT, corner)
     except characterise.CharError as error:
         fail(str(error))
-    except KeyError as error:
-        fail(f"{args.config}: the tt corner has no {error}")
     netlist = args.netlist or os.path.join(ROOT, "build", "extracted", f"{args.cell}.spice")
     try:
-        table = library_cap(args.lib, args.cell, args.pin)
+        table = library_cap(args.lib, args.cell, PIN)
     except (OSError, liberty.LibertyError) as error:
         fail(str(error))
     if not os.path.isfile(netlist):
         fail(f"no netlist {netlist}")
-    devices = bases(netlist, args.pin)
+    devices = bases(netlist, PIN)
     if not devices:
-        fail(f"no npn13G2 of {netlist} has its base on {args.pin}")
+        fail(f"no npn13G2 of {netlist} has its base on {PIN}")
     levels = [-0.3 * k / (POINTS - 1) for k in range(POINTS)]
     with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\n" + "".join(
-                f"osdi '{KIT}/osdi/{m}'\n" for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+        try:
+            characterise.write_spiceinit(KIT_ROOT, Path(folder))
+        except characterise.CharError as error:
+            fail(str(error))
         path = os.path.join(folder, "cap.sp")
         with open(path, "w") as handle:
-            handle.write(deck(os.path.abspath(netlist), args.cell, devices, levels, project.fixture, corner))
+            handle.write(deck(os.path.abspath(netlist), args.cell, devices, levels, project.fixture, corner, models))
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600,
                                 env=dict(os.environ, SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1"))
     found = {}
@@ -138,14 +138,14 @@ def main():
              + result.stdout[-1500:] + result.stderr[-1500:])
     caps = [sum(found[(level, d, n)] for d in devices for n in DEVICE_CAPS) * 1e15 for level in levels]
     devices_ff = charge_over_swing(levels, caps)
-    wires_ff = wiring(netlist, args.pin)
+    wires_ff = wiring(netlist, PIN)
     second = devices_ff + wires_ff
     print(f"table = {table:.3f}")
     print(f"devices = {devices_ff:.3f}")
     print(f"wiring = {wires_ff:.3f}")
     print(f"second = {second:.3f}")
     if not agree(table, second):
-        fail(f"{args.cell} pin {args.pin}: the table's {table:.3f} fF is more than {TOLERANCE:.0%} off "
+        fail(f"{args.cell} pin {PIN}: the table's {table:.3f} fF is more than {TOLERANCE:.0%} off "
              f"{second:.3f} fF from the model and the extracted wiring")
 
 

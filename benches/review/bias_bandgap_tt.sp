@@ -1,36 +1,19 @@
-* Brokaw-bandgap bias with base-current helper, at tt, vdd 3.135 to 3.465 V, fanout 1 and 9
+* Brokaw-bandgap bias with base-current helper at tt
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .param vdd=3.3
+
+.control
+set corner = tt
+set temps = ( 27 )
+set vdds = ( 3.3 3.135 3.465 )
+set label = bandgap
+.endc
+
 .include ../../benches/review/bias_bench.inc
 .include ../../benches/review/bias_bandgap.cir
 Xbias vbt 0 veebias bias_bandgap
-
-.control
-set num_threads=1
-foreach v 3.3 3.135 3.465
-  alterparam vdd = $v
-  reset
-  foreach t 27
-    option temp=$t
-    foreach n 1 9
-      if $n = 1
-        alter vtails dc = 0
-      else
-        alter vtails dc = -$v
-      end
-      dc vd 0 -0.3 -0.3
-      let vbt_vee = v(vbt)[0] + $v
-      let swing05 = v(qslow)[0] - v(qslow)[1]
-      let swing15 = v(qfast)[0] - v(qfast)[1]
-      let itail05 = abs(i(vslow)[0])
-      let itail15 = abs(i(vfast)[0])
-      let ibias = abs(i(vbias)[0])
-      echo "bandgap tt vdd $v temp $t fanout $n vbt_vee $&vbt_vee swing05 $&swing05 swing15 $&swing15 itail05 $&itail05 itail15 $&itail15 ibias $&ibias"
-    end
-  end
-end
-.endc
+.include ../../benches/review/bias_dc.inc
 
 .end

@@ -223,8 +223,9 @@ def test_a_reference_run_that_does_not_switch_fails_the_search():
 
 
 @pytest.mark.parametrize("extra, stores", [(0.0099, True), (0.0101, False)])
-def test_bounce_either_side_of_one_percent_of_the_pair(extra, stores):
+def test_q_bounce_either_side_of_one_percent_of_the_swing(extra, stores):
     times = grid(400.0, 0.05)
+    # Q takes half of the pair's bounce
     kept = pair(times, 20.0, bounce=0.02)
     test = pair(times, 20.0, bounce=0.02 + extra * 2 * SWING)
     ok, why = char.judge(test, kept, RAILS, 1, True, (100.0, 100.0), (50.0, 50.0))

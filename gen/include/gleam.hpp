@@ -115,10 +115,18 @@ struct HbtDef {
 
 enum class Band { Top, Bottom };
 
+// an upright resistor stands across its band with one head on the band's rail;
+// a free one lies along x, both heads reaching the channel next to its band
+// unless a head is on that rail
+enum class Lie { Upright, Free };
+
 struct ResDef {
     std::string name, kind;  // kind: load or emitter
-    std::string top, bottom;  // nets at the two heads
+    std::string top, bottom;  // nets at the two heads; free: the right and the left head
     Band band;
+    Lie lie = Lie::Upright;
+    Nm w = 0, l = 0;       // own body; 0 takes the drive's size of its kind
+    double current = 1.0;  // through it, in units of Itail
 };
 
 // a port as the LEF states it: direction INPUT, OUTPUT or INOUT; use SIGNAL,
@@ -138,6 +146,9 @@ struct StageDef {
     std::set<std::string> storage_side;  // HBTs that take the columns nearest the stage's left edge
     // same-polarity storage nets: a free Metal1 track or Metal2 column between them
     std::set<std::pair<std::string, std::string>> apart;
+    // a stage whose VBT reaches the channels drops it once to the Metal3 track,
+    // which carries this much to other cells, in units of Itail
+    double vbt_out = 0.0;
 };
 
 struct StageUse {

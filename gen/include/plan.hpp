@@ -95,6 +95,22 @@ struct PlacedRes {
     Nm x = 0, w = 0, l = 0;
 };
 
+// a resistor head that a Metal2 stub joins to the channel next to its band;
+// x is its centre from the resistor's x
+struct Head {
+    std::string net;
+    Nm x = 0;
+};
+
+std::vector<Head> stubbed_heads(const Geometry& g, const PlacedRes& r);
+
+// a free resistor's footprint along x from its x: pSD and EXTBlock beyond the heads
+Nm free_end(const Geometry& g);
+
+// half the width of a free head's Metal2 stub: its via array on the track, the
+// head itself, and the current
+Nm head_stub_half(const Geometry& g, double amps, int rows = 1);
+
 struct Placement {
     std::vector<PlacedHbt> hbts;
     std::vector<PlacedRes> resistors;

@@ -11,6 +11,30 @@ const int place_steps = 8;
 
 }  // namespace
 
+Nm free_end(const Geometry& g) { return g.res_head + g.res_implant; }
+
+Nm head_stub_half(const Geometry& g, double amps, int rows) {
+    int columns = (g.vias_for(amps) + rows - 1) / rows;
+    Nm half = std::max({g.array(columns) / 2 + g.m2_end, (g.res_metal_out - g.res_metal_in) / 2,
+                        to_nm(amps / g.rules->value("JMAXM2")) / 2});
+    return (half + 4) / 5 * 5;
+}
+
+std::vector<Head> stubbed_heads(const Geometry& g, const PlacedRes& r) {
+    const ResDef& def = *r.def;
+    bool top_band = def.band == Band::Top;
+    if (def.lie == Lie::Upright) return {{top_band ? def.bottom : def.top, r.w / 2}};
+    std::string rail = top_band ? "GND" : "VEE", other = top_band ? "VEE" : "GND";
+    if (def.top == other || def.bottom == other)
+        throw InputError(def.name + ": a free resistor in the " + (top_band ? "upper" : "lower") + " band cannot reach " +
+                         other);
+    Nm head_mid = (g.res_metal_in + g.res_metal_out) / 2;
+    std::vector<Head> heads;
+    if (def.bottom != rail) heads.push_back({def.bottom, -head_mid});
+    if (def.top != rail) heads.push_back({def.top, r.l + head_mid});
+    return heads;
+}
+
 // HBTs go into columns of a shared-ring grid, two rows; resistors into the
 // bands above and below the ring. Width first, then wire length, then left.
 Placement place(const StageJob& job, const Geometry& g, z3::context& context,
@@ -74,22 +98,36 @@ Placement place(const StageJob& job, const Geometry& g, z3::context& context,
     std::vector<PlacedRes> placed_res;
     for (auto& res : topo.resistors) {
         PlacedRes placed{&res};
-        placed.w = res.kind == "load" ? drive.rl_w : drive.re_w;
-        placed.l = res.kind == "load" ? drive.rl_l : drive.re_l;
+        placed.w = res.w > 0 ? res.w : res.kind == "load" ? drive.rl_w : drive.re_w;
+        placed.l = res.l > 0 ? res.l : res.kind == "load" ? drive.rl_l : drive.re_l;
         placed_res.push_back(placed);
         z3::expr left = model.grid("x_" + res.name);
         res_x.push_back(left);
+        if (res.lie == Lie::Free) {
+            Nm end = free_end(g);
+            model.edge(g, left - static_cast<int>(end + g.edge));
+            model.edge(g, width - left - static_cast<int>(placed.l + end + g.edge));
+            model.need("M1.e", left - static_cast<int>(g.res_metal_out + g.ring_metal_edge + g.s1_wide));
+            model.need("M1.e", width - left - static_cast<int>(placed.l + g.res_metal_out + g.ring_metal_edge + g.s1_wide));
+            continue;
+        }
         model.edge(g, left - static_cast<int>(g.res_salblock + g.edge));
         model.edge(g, width - left - static_cast<int>(placed.w + g.res_salblock + g.edge));
         model.need("M1.e", left + static_cast<int>(g.res_inset - g.ring_metal_edge - g.s1_wide));
         model.need("M1.e", width - left - static_cast<int>(placed.w - g.res_inset + g.ring_metal_edge + g.s1_wide));
     }
+
+    // footprints along x: an upright resistor's SalBlock, a free one's pSD
     Nm salblock_gap = rules.nm("Sal.b");
+    auto low_of = [&](size_t i) { return topo.resistors[i].lie == Lie::Free ? -free_end(g) : -g.res_salblock; };
+    auto high_of = [&](size_t i) {
+        return topo.resistors[i].lie == Lie::Free ? placed_res[i].l + free_end(g) : placed_res[i].w + g.res_salblock;
+    };
     for (size_t i = 0; i < topo.resistors.size(); ++i)
         for (size_t j = i + 1; j < topo.resistors.size(); ++j) {
             if (topo.resistors[i].band != topo.resistors[j].band) continue;
-            Nm reach_i = placed_res[i].w + 2 * g.res_salblock + salblock_gap;
-            Nm reach_j = placed_res[j].w + 2 * g.res_salblock + salblock_gap;
+            Nm reach_i = high_of(i) - low_of(j) + salblock_gap;
+            Nm reach_j = high_of(j) - low_of(i) + salblock_gap;
             model.either("Sal.b", {res_x[j] - res_x[i] - static_cast<int>(reach_i),
                                    res_x[i] - res_x[j] - static_cast<int>(reach_j)});
         }
@@ -101,12 +139,16 @@ Placement place(const StageJob& job, const Geometry& g, z3::context& context,
         z3::expr base = x[i] + static_cast<int>(g.base_x());
         Nm base_half = g.cut / 2 + g.m2_side;
         for (size_t j = 0; j < topo.resistors.size(); ++j) {
-            if (topo.resistors[j].band != Band::Bottom) continue;
-            double amps = drive.itail_ma * topo.current.at(topo.resistors[j].top);
-            Nm half = g.array(g.vias_for(amps)) / 2 + g.m2_end;
-            z3::expr centre = res_x[j] + static_cast<int>(placed_res[j].w / 2);
-            model.either("M2.e", {centre - static_cast<int>(half + g.s2_wide + base_half) - base,
-                                  base - static_cast<int>(half + g.s2_wide + base_half) - centre});
+            auto& res = topo.resistors[j];
+            if (res.band != Band::Bottom) continue;
+            for (auto& head : stubbed_heads(g, placed_res[j])) {
+                double amps = res.lie == Lie::Free ? drive.itail_ma * res.current
+                                                   : drive.itail_ma * topo.current.at(res.top);
+                Nm half = res.lie == Lie::Free ? head_stub_half(g, amps) : g.array(g.vias_for(amps)) / 2 + g.m2_end;
+                z3::expr centre = res_x[j] + static_cast<int>(head.x);
+                model.either("M2.e", {centre - static_cast<int>(half + g.s2_wide + base_half) - base,
+                                      base - static_cast<int>(half + g.s2_wide + base_half) - centre});
+            }
         }
     }
 
@@ -131,10 +173,10 @@ Placement place(const StageJob& job, const Geometry& g, z3::context& context,
     }
     for (size_t j = 0; j < topo.resistors.size(); ++j) {
         auto& res = topo.resistors[j];
-        z3::expr centre = res_x[j] + static_cast<int>(placed_res[j].w / 2);
-        std::string net = res.band == Band::Top ? res.bottom : res.top;
-        points[net].push_back(centre);
-        channels[net].push_back(context.int_val(res.band == Band::Top ? rows : 0));
+        for (auto& head : stubbed_heads(g, placed_res[j])) {
+            points[head.net].push_back(res_x[j] + static_cast<int>(head.x));
+            channels[head.net].push_back(context.int_val(res.band == Band::Top ? rows : 0));
+        }
     }
     z3::expr length = context.int_val(0);
     for (auto& [net, list] : points) {

@@ -52,6 +52,29 @@ Rows stack_rows(Model& model, z3::context& context, const Geometry& g, const std
         z3::expr y = model.grid("y_" + res.def->name);
         res_y.push_back(y);
         Nm l = res.l;
+        if (res.def->lie == Lie::Free) {
+            // y is the body's lower edge; heads span the body's width, pSD and
+            // SalBlock reach beyond it on both sides
+            Nm w = res.w, side = std::max(g.res_implant, g.res_salblock);
+            if (res.def->band == Band::Bottom) {
+                model.edge(g, y - num(side + g.edge));
+                model.need("M1.e", y + num(g.res_inset) - num(g.rail + g.s1_wide));
+                model.need("M1.e", ring_low - (y + num(w - g.res_inset + g.s1_wide)));
+                model.need("pSD.b", ring_low - num(g.ring_psd + psd_b) - (y + num(w + side)));
+                model.need("Gat.d", ring_low - (y + num(w + rules.nm("Gat.d"))));
+                model.need("npnG2.d1", y0 + num(g.trans.y1) - (y + num(w + rules.nm("npnG2.d1"))));
+                model.need("npnG2.d2", y0 + num(g.trans.y1) - (y + num(w + g.res_salblock + rules.nm("npnG2.d2"))));
+            } else {
+                model.edge(g, num(H - g.edge) - (y + num(w + side)));
+                model.need("M1.e", num(H - g.rail - g.s1_wide) - (y + num(w - g.res_inset)));
+                model.need("M1.e", y + num(g.res_inset) - ring_high - num(g.ring + g.s1_wide));
+                model.need("pSD.b", y - num(side) - (ring_high + num(g.ring + g.ring_psd + psd_b)));
+                model.need("Gat.d", y - ring_high - num(g.ring + rules.nm("Gat.d")));
+                model.need("npnG2.d1", y - num(rules.nm("npnG2.d1")) - (y1 + num(g.trans.y2)));
+                model.need("npnG2.d2", y - num(g.res_salblock + rules.nm("npnG2.d2")) - (y1 + num(g.trans.y2)));
+            }
+            continue;
+        }
         if (res.def->band == Band::Bottom) {
             if (res.def->bottom != "VEE") throw InputError(res.def->name + ": a bottom-band resistor ends on VEE");
             model.edge(g, y - num(g.res_head + g.res_implant + g.edge));

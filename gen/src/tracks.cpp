@@ -70,6 +70,7 @@ public:
         metal1_tracks();
         hbt_terminals();
         resistor_heads();
+        drops();
         feedthroughs();
         signal_pins();
         corridors();
@@ -106,6 +107,7 @@ private:
     void metal1_tracks();
     void hbt_terminals();
     void resistor_heads();
+    void drops();
     void feedthroughs();
     void signal_pins();
     void corridors();
@@ -141,6 +143,12 @@ private:
     std::vector<Piece> pieces_;
     std::vector<Landing> landings_;
     std::vector<int> c_columns_, head_columns_;
+    struct Drop {
+        std::string net;
+        z3::expr x;
+        int columns = 1;
+    };
+    std::vector<Drop> drops_;
     std::vector<Access> pins_, links_;
     int groups_ = 0;
     Plan plan_;
@@ -170,6 +178,8 @@ z3::expr StageRouter::channel_high(int c, Nm space) {
 // resistor terminal, so the net's current flows through it
 void StageRouter::reached() {
     for (auto& h : placed_.hbts) {
+        if (h.def->c == "VEE" || h.def->b == "VEE" || h.def->e == "VEE")
+            throw InputError(job_.name + ": " + h.def->name + " has a terminal on VEE, which only resistors reach");
         reach_[h.def->c].insert(h.row + 1);
         heavy_[h.def->c].insert(h.row + 1);
         if (h.def->b != "VBT") reach_[h.def->b].insert(h.row);
@@ -178,10 +188,16 @@ void StageRouter::reached() {
     }
     for (auto& r : placed_.resistors) {
         int c = r.def->band == Band::Top ? channels - 1 : 0;
-        auto& net = r.def->band == Band::Top ? r.def->bottom : r.def->top;
-        reach_[net].insert(c);
-        heavy_[net].insert(c);
+        for (auto& head : stubbed_heads(g_, r)) {
+            reach_[head.net].insert(c);
+            heavy_[head.net].insert(c);
+        }
     }
+
+    // GND of an HBT rises from the top channel to its rail, VBT of anything but
+    // a tail's base drops from channel 0 to its track
+    if (reach_.count("GND")) reach_["GND"].insert(channels - 1);
+    if (reach_.count("VBT")) reach_["VBT"].insert(0);
 }
 
 double StageRouter::through_current(const std::string& net, int r) {
@@ -338,6 +354,27 @@ void StageRouter::resistor_heads() {
     for (size_t j = 0; j < placed_.resistors.size(); ++j) {
         auto& r = placed_.resistors[j];
         bool top_band = r.def->band == Band::Top;
+        if (r.def->lie == Lie::Free) {
+            // a column of cuts along the head, and a stub at least as wide as the head
+            double amps = r.def->current * job_.drive.itail_ma;
+            int need = g_.vias_for(amps);
+            int room = g_.fit(r.w - 2 * g_.res_inset, g_.m1_end);
+            if (need > room)
+                throw InputError(job_.name + ": " + r.def->name + " head holds " + std::to_string(room) +
+                                 " vias, needs " + std::to_string(need) + " (widen it)");
+            head_columns_.push_back(need);
+            Nm pad = g_.array(need) / 2 + g_.m2_end;
+            for (auto& head : stubbed_heads(g_, r)) {
+                Nm cx = r.x + head.x, half = head_stub_half(g_, amps, track(head.net, top_band ? channels - 1 : 0).rows);
+                std::string what = r.def->name + "." + head.net;
+                if (top_band)
+                    stub(head.net, channels - 1, cx - half, cx + half, v_.res_y[j] + num(r.w / 2 + pad), false, what,
+                         amps);
+                else
+                    stub(head.net, 0, cx - half, cx + half, v_.res_y[j] + num(r.w / 2 - pad), true, what, amps);
+            }
+            continue;
+        }
         std::string net = top_band ? r.def->bottom : r.def->top;
         int need = g_.vias_for(current(net));
         int room = g_.fit(r.w - 2 * g_.res_inset, g_.m1_end);
@@ -354,6 +391,32 @@ void StageRouter::resistor_heads() {
         else
             stub(net, 0, cx - half, cx + half, v_.res_y[j] + num(r.l + head_mid - half_cut - g_.m2_side), true,
                  r.def->name + ".head", current(net));
+    }
+}
+
+// GND from its track in the top channel up to the rail, and VBT from its
+// track in channel 0 down to the Metal3 track, each on a routing column
+void StageRouter::drops() {
+    const Nm half_cut = g_.cut / 2, W = placed_.width, H = g_.height;
+    for (auto& net : {std::string("GND"), std::string("VBT")}) {
+        if (!reach_.count(net)) continue;
+        bool up = net == "GND";
+        int channel = up ? channels - 1 : 0;
+        auto& t = track(net, channel);
+        double amps = up ? current(net) : job_.def->vbt_out * job_.drive.itail_ma;
+        int columns = (g_.vias_for(amps) + t.rows - 1) / t.rows;
+        Nm width = std::max({g_.w2, to_nm(amps / rules_.value("JMAXM2")),
+                             g_.array(columns) + 2 * (columns > t.rows ? g_.m2_end : g_.m2_side)});
+        width = (width + 9) / 10 * 10;
+        z3::expr x = column_x(model_.integer("drop_" + net));
+        model_.edge(g_, x - num(width / 2 + g_.edge));
+        model_.edge(g_, num(W - g_.edge - width / 2) - x);
+        z3::expr low = up ? track_end(t, false) : num(g_.vbt_y - half_cut - g_.m2_end);
+        z3::expr high = up ? num(H - g_.rail / 2 + g_.array(t.rows) / 2 + g_.m2_end) : track_end(t, true);
+        pieces_.push_back({net, net + ".drop", x - num(width / 2), x + num(width / 2), low, high, false, 0, 0,
+                           width > 390, groups_++, amps});
+        landings_.push_back({track_of_.at({net, channel}), x, columns, 0, 0, false, -1, amps});
+        drops_.push_back({net, x, columns});
     }
 }
 
@@ -596,6 +659,25 @@ StagePlan StageRouter::draw() {
     for (size_t j = 0; j < placed_.resistors.size(); ++j) {
         auto& r = placed_.resistors[j];
         Nm y = m.value(v_.res_y[j]);
+        if (r.def->lie == Lie::Free) {
+            // turned by 270 degrees: the body runs from x to x + l, its lower edge at y
+            Instance res{r.def->name, "rppd", {{"w", um_text(r.w)}, {"l", um_text(r.l)}, {"b", "0"}}, r.x, y + r.w, 270,
+                         {}, r.l / 2};
+            Box left_head{r.x - g_.res_metal_out, y + g_.res_inset, r.x - g_.res_metal_in, y + r.w - g_.res_inset};
+            Box right_head{r.x + r.l + g_.res_metal_in, y + g_.res_inset, r.x + r.l + g_.res_metal_out,
+                           y + r.w - g_.res_inset};
+            res.metal = {{"Metal1", left_head}, {"Metal1", right_head}};
+            plan_.instances.push_back(res);
+            bool top_band = r.def->band == Band::Top;
+            for (auto [net, head] : {std::pair{r.def->bottom, left_head}, std::pair{r.def->top, right_head}}) {
+                if (top_band && net == "GND") shape("Metal1", "GND", {head.x1, head.y1, head.x2, H - g_.rail / 2});
+                if (!top_band && net == "VEE") shape("Metal1", "VEE", {head.x1, g_.rail / 2, head.x2, head.y2});
+            }
+            for (auto& head : stubbed_heads(g_, r))
+                via_stack(r.def->name + "." + head.net, "Metal1", "Metal2", r.x + head.x, y + r.w / 2, 1,
+                          head_columns_[j], false);
+            continue;
+        }
         Instance res{r.def->name, "rppd", {{"w", um_text(r.w)}, {"l", um_text(r.l)}, {"b", "0"}}, r.x, y, 0, {}, r.w / 2};
         Box low_head{r.x + g_.res_inset, y - g_.res_metal_out, r.x + r.w - g_.res_inset, y - g_.res_metal_in};
         Box high_head{r.x + g_.res_inset, y + r.l + g_.res_metal_in, r.x + r.w - g_.res_inset, y + r.l + g_.res_metal_out};
@@ -622,6 +704,15 @@ StagePlan StageRouter::draw() {
         auto& t = tracks_[landing.track];
         via_stack(t.net + ".v" + std::to_string(count++), "Metal1", "Metal2", m.value(landing.x), m.value(centre(t)),
                   landing.columns, t.rows, landing.columns == t.rows);
+    }
+    for (auto& drop : drops_) {
+        Nm x = m.value(drop.x);
+        if (drop.net == "GND") {
+            auto& t = track("GND", channels - 1);
+            via_stack("GND.rail", "Metal1", "Metal2", x, H - g_.rail / 2, drop.columns, t.rows, drop.columns == t.rows);
+        } else {
+            via_stack("VBT", "Metal2", "Metal3", x, g_.vbt_y, drop.columns, 1, drop.columns == 1);
+        }
     }
     for (auto& p : pieces_) {
         bool pad = p.what.size() > 4 && p.what.substr(p.what.size() - 4) == ".pad";
@@ -692,8 +783,11 @@ void StageRouter::report(const std::vector<Nm>&) {
         if (width <= 300) fixed("IMAXM2", micro(rules_.value("IMAXM2") - p.amps));
         else fixed("JMAXM2", micro(rules_.value("JMAXM2") * to_um(width) - p.amps));
     }
-    fixed("ICMAX", micro(rules_.value("ICMAX") - itail / g_.nx));
-    for (auto& r : placed_.resistors) fixed("IMRPPD", micro(rules_.value("IMRPPD") * to_um(r.w) - itail));
+    double hbt_current = 0;
+    for (auto& h : placed_.hbts) hbt_current = std::max(hbt_current, current(h.def->e));
+    fixed("ICMAX", micro(rules_.value("ICMAX") - hbt_current / g_.nx));
+    for (auto& r : placed_.resistors)
+        fixed("IMRPPD", micro(rules_.value("IMRPPD") * to_um(r.w) - itail * r.def->current));
 }
 
 }  // namespace

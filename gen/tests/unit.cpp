@@ -140,6 +140,80 @@ void rule_report_states() {
     expect(states["Sal.b"] == "unused", "a length row with no place is unused");
 }
 
+Geometry geometry_of_kit() {
+    static Rules rules = Rules::read("rules/sg13g2.rules");
+    static Pcells pcells = Pcells::read("rules/sg13g2.pcells");
+    static Library library = Library::read("drives.toml");
+    return Geometry::make(rules, pcells, library, 1);
+}
+
+bool refused(const std::function<void()>& action, const std::string& message) {
+    try {
+        action();
+    } catch (const InputError& error) {
+        return std::string(error.what()).find(message) != std::string::npos;
+    }
+    return false;
+}
+
+void free_heads_leave_the_bands_rail() {
+    auto g = geometry_of_kit();
+    Nm head_mid = (g.res_metal_in + g.res_metal_out) / 2;
+    for (auto [right, left] : {std::pair{"GND", "S"}, std::pair{"S", "GND"}}) {
+        ResDef def{"XR", "free", right, left, Band::Top, Lie::Free, 1000, 7800, 1.0};
+        PlacedRes placed{&def, 0, 1000, 7800};
+        auto heads = stubbed_heads(g, placed);
+        expect(heads.size() == 1 && heads[0].net == "S", std::string("one stub, the GND head on the rail, right ") + right);
+        expect(heads.size() == 1 && heads[0].x == (right == std::string("S") ? 7800 + head_mid : -head_mid),
+               std::string("the stub sits on the head that is not GND, right ") + right);
+    }
+    ResDef inner{"XR", "free", "C1", "CT", Band::Bottom, Lie::Free, 500, 6220, 0.3};
+    PlacedRes placed{&inner, 0, 500, 6220};
+    expect(stubbed_heads(g, placed).size() == 2, "a resistor between inner nets has both heads stubbed");
+    ResDef upright{"RL", "load", "GND", "Q", Band::Top};
+    PlacedRes load{&upright, 0, 1000, 2065};
+    auto heads = stubbed_heads(g, load);
+    expect(heads.size() == 1 && heads[0].net == "Q" && heads[0].x == 500, "an upright load keeps its inner head");
+}
+
+void free_head_on_the_far_rail_is_refused() {
+    auto g = geometry_of_kit();
+    ResDef high{"XRV", "free", "VEE", "S", Band::Top, Lie::Free, 1000, 5000, 1.0};
+    PlacedRes high_placed{&high, 0, 1000, 5000};
+    expect(refused([&] { stubbed_heads(g, high_placed); }, "XRV: a free resistor in the upper band cannot reach VEE"),
+           "VEE head in the upper band");
+    ResDef low{"XRG", "free", "S", "GND", Band::Bottom, Lie::Free, 1000, 5000, 1.0};
+    PlacedRes low_placed{&low, 0, 1000, 5000};
+    expect(refused([&] { stubbed_heads(g, low_placed); }, "XRG: a free resistor in the lower band cannot reach GND"),
+           "GND head in the lower band");
+}
+
+void stub_width_follows_current_and_rows() {
+    auto g = geometry_of_kit();
+    Nm head = (g.res_metal_out - g.res_metal_in) / 2;
+    expect(head_stub_half(g, 0.1) == head, "a light stub is as wide as the head");
+    Nm three = head_stub_half(g, 1.1), two_rows = head_stub_half(g, 1.1, 2);
+    expect(three == g.array(3) / 2 + g.m2_end, "three cuts in one row set the width");
+    expect(two_rows == g.array(2) / 2 + g.m2_end, "three cuts in two rows take two columns");
+    expect(head_stub_half(g, 3.0, 8) >= to_nm(3.0 / 2.0) / 2, "3 mA needs 1.5 um of Metal2");
+}
+
+void hbt_on_vee_is_refused() {
+    auto g = geometry_of_kit();
+    StageDef stage;
+    stage.name = "test";
+    stage.hbts = {{"Q1", "C", "B", "VEE"}};
+    stage.current = {{"C", 1.0}, {"B", 0.0}};
+    StageJob job;
+    job.name = "test stage";
+    job.def = &stage;
+    job.drive = Library::read("drives.toml").drive("nx1_i0p5");
+    job.ring_low = 6055;
+    job.ring_high = 21980;
+    expect(refused([&] { solve_stage(job, g); }, "Q1 has a terminal on VEE, which only resistors reach"),
+           "an emitter on VEE");
+}
+
 }  // namespace
 
 int main() {
@@ -149,6 +223,10 @@ int main() {
         {"least_margin_either_order", least_margin_either_order},
         {"model_report_least_either_order", model_report_least_either_order},
         {"rule_report_states", rule_report_states},
+        {"free_heads_leave_the_bands_rail", free_heads_leave_the_bands_rail},
+        {"free_head_on_the_far_rail_is_refused", free_head_on_the_far_rail_is_refused},
+        {"stub_width_follows_current_and_rows", stub_width_follows_current_and_rows},
+        {"hbt_on_vee_is_refused", hbt_on_vee_is_refused},
     };
     for (auto& [name, test] : tests) {
         int before = failures;

@@ -16,7 +16,7 @@ CDL := $(VARIANTS:%=build/cdl/%.cdl)
 VERILOG := $(VARIANTS:%=build/verilog/%.v)
 GEN_SOURCES := $(wildcard gen/src/*.cpp gen/include/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen views study-tables upset-doc datasheet liberty lib specify table test pytest signoff pcells lef review abutment-probe pitch-probe clean
+.PHONY: all venv gen views study-tables upset-doc datasheet liberty lib specify table test pytest signoff second pcells lef review abutment-probe pitch-probe clean
 .DELETE_ON_ERROR:
 
 all: views table
@@ -142,7 +142,12 @@ pytest: views study-tables specify
 signoff: views study-tables liberty specify
 	signoff run signoff/gleam.toml
 
-test: pytest signoff
+# a hand calculation of VBT against the extracted cml_bias, on the sign-off's tt run
+second:
+	@mkdir -p build/doc
+	$(VPY) doc/vbt_second.py --run build/signoff/gleam/spec/bias/tt_temp_-40 --out build/doc/vbt_second.txt
+
+test: pytest signoff second
 
 clean:
 	rm -rf build

@@ -85,6 +85,7 @@ class Project:
     corners: dict
     fixture: str
     levels: dict
+    fixture_cells: list = field(default_factory=list)
 
 
 @dataclass
@@ -116,6 +117,7 @@ class Setting:
     fixture: str
     models: list
     folder: Path
+    fixture_netlists: list = field(default_factory=list)
 
 
 @dataclass
@@ -163,7 +165,16 @@ def load_project(path):
         table[corner.name] = corner
     if kit is None:
         raise CharError(f"{path}: no kit")
-    return Project(kit, list(library["cells"]), table, library["fixture"], dict(library["levels"]))
+    # a cell judged by a bench of its own, such as cml_bias, has no arcs to characterise
+    benched = {entry.get("name") for entry in data.get("cell", []) if "bench" in entry}
+    cells = [cell for cell in library["cells"] if cell not in benched]
+    # cells of the library that the fixture instantiates, whose netlists each deck includes
+    fixture_cells = []
+    for line in str(library["fixture"]).splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in library["cells"] and words[-1] not in fixture_cells:
+            fixture_cells.append(words[-1])
+    return Project(kit, cells, table, library["fixture"], dict(library["levels"]), fixture_cells)
 
 
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
@@ -409,6 +420,7 @@ def deck_text(setting, title, runs):
     for key, value in setting.corner.params.items():
         lines.append(f".param {key}={value:g}")
     lines.append(f'.include "{setting.netlist}"')
+    lines += [f'.include "{path}"' for path in setting.fixture_netlists]
     lines += [line for line in setting.fixture.strip().splitlines() if line.strip()]
     lines += [f"vvee VEE 0 {-setting.corner.vdd:g}",
               "vmeas_vee vee_cell VEE 0",
@@ -966,7 +978,8 @@ def characterise(project, corner_names, cells, jobs, work, netlists, kit_root):
             folder = work / name / cell
             shutil.rmtree(folder, ignore_errors=True)
             settings[(cell, name)] = Setting(cell, corner, netlists / f"{cell}.spice", levels,
-                                             output_rails(levels["Q"]), project.fixture, models, folder)
+                                             output_rails(levels["Q"]), project.fixture, models, folder,
+                                             [netlists / f"{other}.spice" for other in project.fixture_cells])
 
     walks = pool.run({(cell, name, "walk"): (lambda s=setting: walk_task(s, environment))
                       for (cell, name), setting in settings.items()})

@@ -23,7 +23,9 @@ def read_config(path):
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
         bias = dict(config["library"]["bias"])
-        cells = list(config["library"]["cells"])
+        # a cell judged by a bench of its own, such as cml_bias, has no Liberty
+        benched = {cell.get("name") for cell in config.get("cell", []) if "bench" in cell}
+        cells = [cell for cell in config["library"]["cells"] if cell not in benched]
         overrides = {cell["name"]: cell["bias"] for cell in config.get("cell", []) if "bias" in cell}
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise Refused(f"{path}: no [library] cells and bias: {error}")

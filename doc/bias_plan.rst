@@ -1,29 +1,33 @@
 cml_bias plan
 =============
 
-cml_bias sets VBT for every tail of the library. The circuit is the Brokaw-bandgap bias of
-design review row G4 (``benches/review/bias_bandgap.cir``). It cannot be drawn in today's
-template (rows G1 and G2), so the template first gets a second kind of resistor. This plan
-covers that resistor, the cell and its sign-off. Nothing of it is built yet.
+cml_bias sets VBT for every tail of the library. It is built as cml_bias_nx1_i0p5, a
+Brokaw-bandgap bias with a base-current helper on VBT (design review rows G4 and G5),
+drawn with a second kind of resistor that the template gained for it (row G1). This
+document gives the circuit, the resistors, the cell and its sign-off, and the review of
+the plan it was built from.
 
 Circuit
 -------
 
-A Brokaw core (XQ1 with one emitter, XQ2 with eight, XR2 between their emitters, XR1 to
-VEE) runs at about 0.15 mA a side. XQ1C and XQ2C cascode it, so its Vce stays under 1 V at
-any supply. A pair (XQB1, XQB2) compares the collectors and drives the follower XQF, which
-holds the core bases B at the bandgap voltage above VEE. XRUP feeds S, which the diodes
-XQS2 and XQS hold two Vbe above B. From S the chain XRA, XQDC, XQD and XR5 forms a
-replica of a tail at 0.25 mA, with XR5 twice RE. The follower XQH drives VBT from the
-replica's collector node and supplies the base current of every tail, so the fanout
-hardly moves VBT, and XRH holds its own current near 0.6 mA. XQK takes a seventh of the
-current of the level diodes out of the replica, which cancels most of the swing's
-dependence on vdd. Every tail on VBT copies the replica's current, so the swing is a
-bandgap voltage times a ratio of rppd, with no loop closed around VBT. XRUP and the
-level diodes pull the core out of its zero-current state on the supply ramp, so no other
-start-up element is needed.
+A Brokaw core (XQ1 against the eight devices XQ2_1 to XQ2_8, XR2 between their emitters,
+XR1 to VEE) runs at about 0.11 mA a side. XQ1C and XQ2C cascode it, so its Vce stays
+under 1 V at any supply. A pair (XQB1, XQB2) compares the collectors and drives the
+follower XQF, which holds the core bases B at the bandgap voltage above VEE. Four
+npn13G2 with the emitter on the base (XQM_1 to XQM_4) bridge XQB2 from C2 to BA with
+their base-collector junctions, the Miller compensation of the loop. XRUP (two 1 um
+strips) feeds S, which XQS2 and the seven level diodes XQS_1 to XQS_7 hold two Vbe
+above B. From S the chain XRA, XQDC, XQD and XR5 forms a replica of a tail at 0.25 mA,
+with XR5 twice RE. The follower XQH drives VBT from the replica's collector node and
+supplies the base current of every tail, so the fanout hardly moves VBT, and XRH holds
+its own current near 0.6 mA. XQK takes a seventh of the current of the level diodes out
+of the replica, which cancels most of the swing's dependence on vdd. Every tail on VBT
+copies the replica's current, so the swing is a bandgap voltage times a ratio of rppd,
+with no loop closed around VBT. XRUP and the level diodes pull the core out of its
+zero-current state on the supply ramp, so no other start-up element is needed.
 
-The cell has 16 npn13G2 and 13 rppd. Its figures, from ``make review``:
+The cell has 33 npn13G2 and 14 rppd (``cells/cml_bias.cdl.in``). Its schematic figures,
+from ``make review`` on that netlist:
 
 .. list-table::
    :header-rows: 1
@@ -33,40 +37,37 @@ The cell has 16 npn13G2 and 13 rppd. Its figures, from ``make review``:
      - Value
      - Condition
    * - swing, both drives
-     - 0.282 to 0.318 V
+     - 0.282 to 0.317 V
      - tt, ss and ff at -40 and 125 C, fanout 1 and 9
    * - swing over vdd
-     - 0.8 % and 1.3 %
+     - 0.7 % and 1.2 %
      - 0.5 and 1.5 mA latch, tt, vdd 3.135 to 3.465 V
-   * - swing from fanout 1 to 9
-     - at most 0.7 %
-     - 1.5 mA latch, ss, 125 C
    * - tail current, 0.5 / 1.5 mA
-     - -10.5 / -11.8 %
+     - -10.4 / -11.8 %
      - ss, 125 C, fanout 9 (row G3)
    * - tail current, 0.5 / 1.5 mA
-     - +12.5 / +15.2 %
+     - +12.4 / +15.1 %
      - ff, -40 C (row G3)
    * - largest Vce, forward Vbc
-     - 1.439 V, 0.272 V
+     - 1.442 V, 0.272 V
      - XQF at ff and 125 C, XQH at ss and -40 C
    * - largest rppd current
-     - 0.97 mA per um
-     - XRBT, ff, -40 C
+     - 0.71 mA per um
+     - XRN, ff, -40 C
    * - VBT within 1 % after a 1 ns ramp
-     - 1.00 to 1.23 ns
-     - every corner and temperature
+     - 1.12 to 1.24 ns
+     - every corner and temperature, 5 ps steps
    * - settling to 1 mV after a fanout step
-     - 0.19 to 0.37 ns
+     - 0.14 to 0.21 ns
      - eight 1.5 mA tails on and off, 100 ps edges
    * - bandgap loop: phase margin
-     - 59 to 91 degrees
+     - 61 to 82 degrees
      - loop broken at the base of XQF, every corner, fanout 1 and 9
    * - bandgap loop: gain margin
-     - 9.3 to 12.0 dB
-     - 9.3 dB at ss and -40 C, with the phase crossing at 69 GHz
+     - 7.8 to 11.7 dB
+     - 7.8 dB at ss and -40 C, with the phase crossing at 40 GHz
    * - VBT impedance
-     - 39 to 74 ohm at 1 MHz, peak 137 to 207 ohm at 13 to 29 GHz
+     - 39 to 74 ohm at 1 MHz, peak 136 to 208 ohm at 14 to 31 GHz
      - every corner, fanout 1 and 9
    * - own supply current
      - 2.85 mA
@@ -74,73 +75,120 @@ The cell has 16 npn13G2 and 13 rppd. Its figures, from ``make review``:
 
 Fanout 9 is nine 1.5 mA tails on VBT (the 1.5 mA latch and eight more) beside the 0.5 mA
 latch; fanout 1 is the two latches alone. The start-up decks integrate with gear, because
-the default method stalls on the self-heating of a switched-off tail at some corners. The
-break of the loop takes XQF's base load off the amplifier's output, and the phase
-crossings lie between 61 and 131 GHz, where the npn13G2 model is least certain, so the
-gain margins are approximate. The local loop of XQH and XQD was not measured apart; the
-impedance of VBT stands for it.
+the default method stalls on the self-heating of a switched-off tail at some corners, and
+step at most 5 ps, because larger steps damp the loop's ringing (row G6). The phase
+crossings lie between 40 and 76 GHz, where the npn13G2 model is least certain, so the
+gain margins are approximate. The schematic decks do not see the wiring: without XQM the
+extracted cell oscillated at about 4 GHz (row G5).
 
-Free resistors
---------------
+Resistors
+---------
 
-Today every rppd stands upright in a band with one end on a rail: GND above the ring, at
-most 2.065 um long, or VEE below it, at most 3.62 um. IMRPPD (1.2 mA per um of width)
-then caps its drop near 0.68 V and 1.2 V. Twelve of the thirteen resistors of the circuit
-break that rule: six have no end on a rail (XR2, XRC1, XRC2, XRFC, XRA, XRHC) and six are
-longer than their band (XRBT, XRBL, XRN, XRUP, XR5 and XRH, up to 12 um).
+An rppd of the latches stands upright in a band with one end on a rail: GND above the
+ring, at most 2.065 um long, or VEE below it, at most 3.62 um. cml_bias has resistors
+between inner nets and resistors up to 12 um long, so gleam-gen also lays a resistor
+along x in a band. The rppd PCell is turned by 90 degrees; its heads are the Metal1 boxes
+at its ends. A head on the band's rail (GND above, VEE below) runs on Metal1 to the rail.
+Every other head carries a column of Via1 cuts for the resistor's own current and a
+Metal2 stub to the channel next to the band, channel 0 from the lower band and the top
+channel from the upper one. The pSD and EXTBlock of a lying resistor reach 0.61 um beyond
+its body's ends and 0.2 um beyond its sides, and these margins, not the body, are held
+to the edge bands, the ring, the rows' TRANS (npnG2.d1 and npnG2.d2) and, by Sal.b, to
+the other resistors of the band. A stage gives each resistor its own width, length and
+current, or the drive's sizes for an upright one. IMRPPD is held on each resistor's own
+current.
 
-A free resistor lies along x in a band. Both heads are Metal1 boxes at its ends, each with
-a Metal2 stub to the nearest channel (channel 0 from the lower band, the top channel from
-the upper one), as the inner head of an upright resistor has today. Its length reaches the
-stage width less two edge bands, and its width is at least Rppd.a. Upright and free resistors share a band in one row, apart by Sal.b along
-x.
-
-- ``ResDef`` gains an orientation and its own width and length. Upright resistors keep the
-  drive's sizes.
-- Placement gives a free resistor an x extent of its length plus both heads and a y extent
-  of its width plus the implant and SalBlock margins, and puts both head stubs on the wire
-  length of their nets.
-- The stack keeps its rows, and a free resistor's width and margins must fit its band's
-  height. The widest in the circuit are 2 um (XRFC, XRN, XRUP, XRHC), which is to be
-  checked against the upper band first, the shorter one.
-- The router stubs both heads, with the via count of the net's current. IMRPPD is held on
-  each resistor's own current, not on the drive's Itail.
-- The drawing places the rppd PCell turned by 90 degrees. The plan's head metal check
-  covers it, as for upright resistors.
-- LVS merges series rppd and does not compare bodies, so a long resistor may be drawn as
-  one PCell or as several in series.
-- The change lands only with the LEF, plan and GDS of every existing variant equal to
-  before and the whole sign-off green.
+Two more pieces of routing serve cml_bias. An HBT terminal on GND (the diodes XQCT, XQFC
+and XQHC) puts GND on a track in the top channel, which rises on one Metal2 column across
+the ring and the upper band to the GND rail. VBT is XQH's emitter and a head of XRH, so
+the replica stage routes it in the channels and drops it on one column from channel 0 to
+its Metal3 track. XQD's base reaches the track as a tail's base does.
 
 Cell
 ----
 
-cml_bias is one variant at the 0.5 mA drive, of three stages: the core with its cascodes,
-the amplifier with XQF, and the level diodes with the replica and XQH. Its ports are VBT (OUTPUT, ANALOG), GND
-and VEE, and its LEF, CDL (hand-written, ``cells/cml_bias.cdl.in``) and Verilog (a module
-with no logic) follow the other cells. Today the router reaches VBT only from tail bases,
-through a stub down to the Metal3 track. In cml_bias VBT is also XQH's emitter and a
-resistor head, so the router must route VBT in the channels and land it once on the
-track.
+cml_bias_nx1_i0p5 is one variant at the 0.5 mA drive, 133.92 um wide, in five stages:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Stage
+     - HBTs
+     - Resistors
+   * - core
+     - XQ1, XQ2_1 to XQ2_8
+     - XR2 lying, XR1 upright, both below
+   * - cascode
+     - XQ1C, XQ2C, XQCT
+     - XRC1 and XRC2 lying, above
+   * - amp
+     - XQB1, XQB2, XQF, XQFC, XQM_1 to XQM_4
+     - XRBL above, XRBT, XRFC and XRN below, all lying
+   * - levels
+     - XQS2, XQS_1 to XQS_7, XQK
+     - XRUP_1 and XRUP_2 lying, above
+   * - replica
+     - XQDC, XQD, XQH, XQHC
+     - XRA above, XR5, XRHC and XRH below, all lying
+
+The plan had three stages. Five keep each stage's placement small, because eight
+devices of Nx = 1 in parallel would leave the solver many equal placements to try. Its
+ports are VBT (OUTPUT, ANALOG), GND and VEE. The CDL is hand-written
+(``cells/cml_bias.cdl.in``), and the Verilog model is a module with no logic. The stage
+currents that size its wires are the schematic's largest, at ff and -40 C, a fifth up.
+Its supply current of 2.85 mA exceeds what a 1.5 um rail carries to one tile edge, as for
+the larger latches (``library:limit:rail_current``).
 
 Sign-off
 --------
 
-- cml_bias joins ``[library] cells`` with a ``bench`` and ``reason``, and binding spec rows
-  at tt, ss and ff at -40 and 125 C: the current of a 0.5 mA and a 1.5 mA tail at fanout 1
-  and 9 within 10 % of nominal, the swing of a cml_lat of each drive at fanout 9, and both
-  drives on one cml_bias. The current rows miss at ss and ff (row G3) and stand in
-  ``signoff/pending`` with their figures; the swing rows must hold.
-- Start-up from a 1 ns supply ramp and settling after a fanout step are binding rows at
-  the same corners and temperatures, and a headroom bench covers the cell's own HBTs.
-- The fixture of every cell becomes an instance of the extracted cml_bias on a supply of
-  its own, in place of the stand-in. Its rows in ``signoff/pending`` then go.
-- The bias track check runs on cml_bias too, and the fault ``vbt_on_rail`` is applied
-  again after the template change. The second opinion compares VBT at tt with Vbe(0.5 mA)
-  + 0.5 mA x RE from the model and fails beyond 20 mV.
-- Every deck of the characterisation, the arcs check and the benches gains 16 HBTs and
-  13 rppd. The 2-core CI took 50 minutes before this change, so the characterisation and
-  the CI must be timed on 2 cores with the bias fixture before it lands.
+cml_bias joins ``[library] cells`` with the bench ``bias`` (``benches/bias.sp``) in place
+of the logic and arcs checks. The bench runs the extracted cell at tt, ss and ff at -40
+and 125 C under a cml_lat of each drive and eight more 1.5 mA tails, and its binding rows
+are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Row
+     - Limit
+     - Figure
+   * - tail_05_f1, tail_15_f1
+     - 0.90 to 1.10 of nominal
+     - tail current of each latch at fanout 1
+   * - tail_05_f9, tail_15_f9
+     - 0.90 to 1.10 of nominal
+     - as above, fanout 9
+   * - swing_05_f9, swing_15_f9
+     - 0.27 to 0.33 V
+     - static swing of each latch at fanout 9, both on one cml_bias
+   * - startup
+     - at most 2 ns
+     - VBT within 1 % after a 1 ns ramp of every supply from 0 V
+   * - startup_state
+     - 1
+     - VBT at its operating point and the 0.5 mA tail at least half on after the ramp
+   * - bias_vce_max, bias_vbc_max
+     - at most 1.6 V and 0.40 V
+     - largest static Vce and forward Vbc of the cell's own npn13G2, fanout 1 and 9
+   * - vbt_ripple
+     - at most 1000 uV
+     - VBT peak to peak 20 ns after the fanout drops from 9 to 1
+
+The current rows miss at ss and 125 C and at ff and -40 C (row G3) and stand in
+``signoff/pending`` with their figures. ``make test`` ends with ``doc/vbt_second.py``,
+which compares VBT of the extracted cell at tt and 27 C with Vbe(0.5 mA) + 0.5 mA x RE
+from the model and the drive table, and fails beyond 20 mV. The bias track check runs on
+cml_bias as on every cell, and ``vbt_on_rail`` is applied to the new generator.
+
+The plan made the extracted cml_bias the fixture of every cell, in the sign-off, the
+characterisation and the benches. That is not done. With it, each deck holds 33 more
+npn13G2 and 14 rppd, and the characterisation of two cells at tt on 2 cores took 373 s
+against 167 s with the stand-in, which would take the 2-core CI past 60 minutes (design
+review row G7). The characteriser already includes the netlist of a library cell that
+the fixture names, so the swap is a change of the fixture once the time allows.
 
 Review
 ------
@@ -236,3 +284,7 @@ XQS2 were added), and nothing else. Its findings and what becomes of them:
      - The fanout is not in the datasheet or README.
      - Low
      - Adopted with the cell.
+
+As built, P10 and P13 wait for the fixture swap, which is not done (see Sign-off). The
+swing rows of P9 run on the extracted cml_bias in its own bench. P5 is met by the 2 um
+resistors lying in the lower band and by XRUP as two 1 um strips above.

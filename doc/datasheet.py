@@ -150,8 +150,9 @@ def main():
         "at L1 (GND to GND - 0.30 V) and clocks at L2, one Vbe lower. Every tail takes its",
         "current from VBT. Each figure below comes from the spec check of",
         f"``signoff run signoff/gleam.toml`` {args.run}, on the netlists extracted from the",
-        "layout. VBT comes from the stand-in reference of the logic check, an unbuffered 0.5 mA",
-        "replica, one for each cell, until cml_bias replaces it.",
+        "layout. In the benches of the latches and flip-flops VBT comes from the stand-in",
+        "reference of the logic check, an unbuffered 0.5 mA replica, one for each cell; cml_bias,",
+        "which drives VBT in a block, is judged by a bench of its own (Tail bias, below).",
         "",
         "Each output is loaded by one cml_dff_dup input of its own drive and a route load of",
         "10 fF at 0.5 mA or 50 fF at 1.5 mA. This is the largest load the swing rows are",
@@ -207,6 +208,30 @@ def main():
             row.append(f"{runs.value('headroom', corner, f'power_mw_{variant}'):.2f}")
         rows.append(row)
     out += table(["Variant"] + [f"{c} {what}" for c in CORNERS for what in ("tail (mA)", "power (mW)")], rows)
+
+    out += ["Tail bias", "---------", "",
+            "cml_bias_nx1_i0p5 is stated for a fanout of nine 1.5 mA tails beside one 0.5 mA tail.",
+            "Its bench holds a cml_lat of each drive and eight more 1.5 mA tails on one cml_bias;",
+            "fanout 1 is the two latches alone. VBT is above VEE in V, the tail currents are each",
+            "latch's supply current over its nominal Itail, the swing is static, in V, and start-up",
+            "is the time until VBT stays within 1 % after a 1 ns ramp of every supply. From",
+            "``benches/bias.sp`` in the runs ``spec/bias/CORNER_temp_T``.", ""]
+    rows = []
+    for corner in CORNERS:
+        for temp in (-40, 125):
+            found = runs.get("bias", corner, f"temp_{temp}")
+            names = ["vbt", "vbt_f9", "tail05_f1", "tail15_f1", "tail05_f9", "tail15_f9", "swing05_f9", "swing15_f9",
+                     "ibias_ma", "start_ns"]
+            for name in names:
+                if name not in found:
+                    fail(f"bias at {corner} temp_{temp} printed no {name}")
+            rows.append([f"{corner} {temp} C", f"{found['vbt']:.4f} / {found['vbt_f9']:.4f}",
+                         f"{found['tail05_f1']:.3f} / {found['tail05_f9']:.3f}",
+                         f"{found['tail15_f1']:.3f} / {found['tail15_f9']:.3f}",
+                         f"{found['swing05_f9']:.3f} / {found['swing15_f9']:.3f}",
+                         f"{found['ibias_ma']:.2f}", f"{found['start_ns']:.2f}"])
+    out += table(["Corner", "VBT fanout 1 / 9", "0.5 mA tail 1 / 9", "1.5 mA tail 1 / 9", "Swing 0.5 / 1.5 mA",
+                  "Own current (mA)", "Start-up (ns)"], rows)
 
     out += ["Timing", "------", "",
             "CK-to-Q delay at the 50 % differential crossing, and the highest clock at which a",

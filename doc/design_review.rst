@@ -7,7 +7,7 @@ finding of the review of the plan changes made with the first cell (V1 to V10) a
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
 made while the duplicated cells were built (D1 to D3), while they were characterised
 (B1 to B4), while the VBT track got its own check (K1) and while the Liberty was
-characterised (L1 to L4) and while cml_bias was planned (G1 to G4). A row gives the failing case, how severe it
+characterised (L1 to L4) and while cml_bias was planned and built (G1 to G7). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -569,9 +569,17 @@ where a check or budget would be wrong, low where only a report would be.
        width) caps its drop at about 0.68 V and 1.2 V whatever the width. A divider
        across the supply, or a bandgap with resistors between inner nodes, does not fit.
      - High
-     - None yet. The template needs resistors between inner nodes and longer than its
-       bands before cml_bias can be drawn.
-     - Not built yet (``library:cell:cml_bias``).
+     - gleam-gen also draws a resistor lying along x in its band: the rppd PCell turned
+       by 90 degrees, each head off the band's rail stubbed on Metal2 to the channel
+       next to the band, with the via count of the resistor's own current. An HBT
+       terminal on GND rises on a Metal2 column to the rail, and a VBT driven in a stage
+       drops once to its Metal3 track. The six existing variants keep their plans, LEF
+       and rule reports byte for byte.
+     - cml_bias_nx1_i0p5 passes the kit's DRC and LVS (``signoff run``); the plans, LEF
+       and rule reports of the six other variants, generated before and after the change,
+       compared equal on 2026-12-20, and the rebuilt check holds their LEF; unit tests
+       ``free_heads_leave_the_bands_rail``, ``free_head_on_the_far_rail_is_refused``,
+       ``stub_width_follows_current_and_rows`` and ``hbt_on_vee_is_refused``.
    * - G2
      - With an ideal 0.3 V reference, a replica loop drawn to that rule (13 npn13G2 and
        7 rppd, 1.76 mA of its own at tt) holds the swing at tt (0.299 V for both drives
@@ -580,7 +588,7 @@ where a check or budget would be wrong, low where only a report would be.
        GND-ended load, which spans at most 0.68 V, while the driving level must move by
        0.86 V over supply and temperature.
      - High
-     - None in this template (G1).
+     - Not drawn. cml_bias follows G4 with the resistors of G1.
      - ``make review``: ``bias_template_tt``, ``_ss`` and ``_ff``.
    * - G3
      - The tail current row (within 10 % of nominal) and the swing row of cml_bias cannot
@@ -588,23 +596,74 @@ where a check or budget would be wrong, low where only a report would be.
        load's corner. In the replica loop of G2 at ff and -40 C the swings are 0.302 and
        0.312 V while the tails run at 0.553 mA (+10.6 %) and 1.698 mA (+13.2 %).
      - Medium
-     - None. Neither row is eased; the current row will stand in ``signoff/pending``
-       at the corners where it misses once the cell is built.
-     - ``make review``: ``bias_template_ff``.
+     - None. Neither row is eased. The current rows of the bias bench miss at ss and
+       125 C and at ff and -40 C and stand in ``signoff/pending`` with their figures.
+     - ``make review``: ``bias_template_ff``; the bias bench's tail rows.
    * - G4
-     - A bias from a Brokaw bandgap with a base-current helper on VBT (16 npn13G2, 13
-       rppd, 2.85 mA of its own at tt) holds the swing of both drives between 0.282 and
-       0.318 V at fanout 1 and with 8 more 1.5 mA tails at tt, and at ss and ff at -40
-       and 125 C. Over vdd 3.135 to 3.465 V at tt the swing moves 0.8 % (0.5 mA) and
-       1.3 % (1.5 mA). Its largest Vce is 1.439 V and its largest forward Vbc 0.272 V, and
-       VBT is within 1 % 1.23 ns after a 1 ns supply ramp at the latest. The bandgap loop
-       has 59 to 91 degrees of phase margin and 9.3 to 12.0 dB of gain margin. Twelve of its 13
-       resistors cannot be drawn in the template: six have no end on a rail and six are
-       longer than their band (up to 12 um). The tail currents miss G3's row at ss and
-       125 C with the 8 tails (-10.5 % and -11.8 %) and at ff and -40 C (+12.5 % and
-       +15.2 %).
+     - cml_bias is a Brokaw bandgap with a base-current helper on VBT. As drawn it has
+       33 npn13G2 (the eight- and seven-emitter devices are eight and seven devices of
+       Nx = 1, and four junctions compensate the loop, G5) and 14 rppd (XRUP is two 1 um
+       strips, and XRBT is 0.75 um wide so that its heads hold two cuts for its 0.47 mA
+       at ff and -40 C). At schematic level it holds the swing of both drives between
+       0.282 and 0.317 V at fanout 1 and with 8 more 1.5 mA tails at tt, and at ss and
+       ff at -40 and 125 C. Over vdd 3.135 to 3.465 V at tt the swing moves 0.7 %
+       (0.5 mA) and 1.2 % (1.5 mA). Its largest Vce is 1.442 V (XQF, ff, 125 C), its
+       largest forward Vbc 0.272 V and its largest rppd current 0.71 mA per um (XRN). VBT
+       is within 1 % 1.12 to 1.24 ns after a 1 ns supply ramp and settles to 1 mV 0.14
+       to 0.21 ns after a fanout step. The bandgap loop has 61 to 82 degrees of phase
+       margin and 7.8 to 11.7 dB of gain margin (7.8 dB at ss and -40 C). VBT's
+       impedance is 39 to 74 ohm at 1 MHz with a peak of 136 to 208 ohm at 14 to 31 GHz.
+       The tail currents miss G3's row at ss and 125 C with the 8 tails (-10.4 % and
+       -11.8 %) and at ff and -40 C (+12.4 % and +15.1 %).
      - High
-     - The circuit cml_bias is to follow, once the template draws resistors between
-       inner nodes and longer than its bands.
+     - Built as cml_bias_nx1_i0p5 in five stages: the core, the cascodes, the amplifier
+       with its follower, the level diodes, and the replica with its helper. The bias
+       bench runs it extracted at tt, ss and ff at -40 and 125 C.
      - ``make review``: ``bias_bandgap``, ``bias_start``, ``bias_headroom``, ``bias_loop``
-       and ``bias_zout`` decks at tt, ss and ff.
+       and ``bias_zout`` decks at tt, ss and ff on ``build/cdl/cml_bias_nx1_i0p5.cdl``;
+       the bias bench of ``signoff run``.
+   * - G5
+     - The extracted cml_bias oscillated. In a transient of the extracted cell alone
+       from its operating point at tt, VBT swung 0.317 V peak to peak with a period of
+       0.25 ns; it did so at every corner and temperature but ss and -40 C. The
+       schematic with the extraction's wiring capacitors added did the same, and with
+       only those on C1 or only those on C2E, of about 1.4 to 5 fF each. With those
+       capacitors the bandgap loop, broken at the base of XQF, had 6.8 dB of gain where
+       its phase crossed -180 degrees at 5.8 GHz. The schematic decks of G4 had not
+       shown it, with 28 degrees of phase margin at tt before compensation.
+     - High
+     - Miller compensation of the error amplifier: four npn13G2 with the emitter on the
+       base, collector on C2 and base on BA, whose base-collector junctions (about 2.5 fF
+       each, reverse biased by 0.27 V) bridge XQB2. With the wiring capacitors the loop
+       then had 72 degrees and 20 dB at tt, and the extracted cell stays static at tt,
+       ss and ff at -40, 27 and 125 C. These runs were made in a scratch folder and are
+       not committed.
+     - The bias bench's ``vbt_ripple`` row: VBT moves at most 1000 uV peak to peak 20 ns
+       after the fanout step, against 2.2 to 28 uV on the extracted cell at every corner
+       and temperature (``signoff sim signoff/gleam.toml bias``, 2026-12-20).
+   * - G6
+     - The start-up decks of G4 took 20 ps steps. With gear integration that damps the
+       ringing of a marginal loop: before compensation, ff at -40 C gave VBT within 1 %
+       at 1.17 ns with 10 ps steps, 1.61 ns with 5 ps and 2.72 ns with 2.5 ps, and ff at
+       125 C stopped on a time step too small with the drawn devices.
+     - Medium
+     - ``bias_start`` steps at most 5 ps and the bias bench at most 10 ps. On the
+       compensated extracted cell at ff and -40 C, 10 ps and 2.5 ps give 1.175 and 1.191
+       ns to start and 0.165 and 0.131 ns to settle.
+     - ``make review``: ``bias_start``; the bias bench's ``startup`` row.
+   * - G7
+     - The fixture of every cell is to become an instance of the extracted cml_bias. Each
+       deck of the characterisation, the arcs and logic checks and the benches then holds
+       33 more npn13G2 and 14 rppd. The characterisation of cml_lat_nx1_i0p5 and
+       cml_dff_dup_nx1_i0p5 at tt took 373 s on 2 cores with cml_bias as the fixture
+       against 167 s with the stand-in. The 2-core CI took 48 to 50 minutes with the
+       stand-in, 22 to 23 of them in the characterisation, so it would pass 60 minutes.
+       With the bias built before compensation (G5), the logic deck of cml_lat_nx1_i0p5
+       ran minutes instead of seconds, because the oscillation held ngspice to small steps.
+     - Medium
+     - None yet. The fixture stays the stand-in, and cml_bias is judged by its own bench
+       under a latch of each drive and eight more tails (``library:fixture:vbt``).
+     - Not built yet (``library:fixture:vbt``); the times come from
+       ``char/characterise.py --corners tt --jobs 2`` under ``taskset -c 6,7`` on
+       2026-12-20, once with ``signoff/gleam.toml`` and once with a copy whose fixture
+       was the cml_bias instance.

@@ -100,6 +100,34 @@ def test_a_missing_or_garbled_configuration_fails(tmp_path):
         char.load_project(partial)
 
 
+def test_a_cell_with_a_bench_of_its_own_is_not_characterised(tmp_path):
+    assert "cml_bias_nx1_i0p5" not in project().cells
+    assert "cml_lat_nx1_i0p5" in project().cells
+    config = tmp_path / "bench.toml"
+    config.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nprocess = "tt"\nres = "typ"\ncap = "typ"\n'
+                      'hbt = "typ"\nvdd = 3.3\ntemp = 27\n[library]\ncells = ["a", "b"]\nfixture = ""\nlevels = {}\n'
+                      '[[cell]]\nname = "a"\nbench = "bias"\n[[cell]]\nname = "b"\nlegal = "1"\n')
+    assert char.load_project(config).cells == ["b"]
+
+
+def test_a_fixture_of_library_cells_brings_their_netlists(tmp_path):
+    config = tmp_path / "fixture.toml"
+    config.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nprocess = "tt"\nres = "typ"\ncap = "typ"\n'
+                      'hbt = "typ"\nvdd = 3.3\ntemp = 27\n[library]\ncells = ["a", "b"]\n'
+                      'fixture = """\nXBIAS VBT GND VEEB b\nVEEB VEEB GND {-vdd}\nXOTHER VBT GND c\n"""\nlevels = {}\n'
+                      '[[cell]]\nname = "b"\nbench = "bias"\n')
+    found = char.load_project(config)
+    assert found.cells == ["a"] and found.fixture_cells == ["b"]
+    setting = setting_for()
+    setting.fixture = found.fixture
+    setting.fixture_netlists = [Path("netlists/b.spice")]
+    run = char.Run("plain", {"D": 0, "D_N": 1, "CK": 0, "CK_N": 1}, [], {"Q": 1.0, "Q_N": 1.0}, 100.0)
+    text = char.deck_text(setting, "test", [run])
+    assert '.include "netlists/b.spice"' in text
+    assert text.index('.include "netlists/b.spice"') < text.index("XBIAS VBT GND VEEB b")
+    assert char.load_project(ROOT / "signoff" / "gleam.toml").fixture_cells == []
+
+
 # stimuli
 
 def test_an_edge_is_a_ramp_centred_on_its_time():

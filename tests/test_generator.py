@@ -107,8 +107,8 @@ def test_rule_report_states_every_row(gen, tmp_path):
 
 
 # listed miss: a 1.5 um Metal1 rail carries 1.5 mA to one tile edge, less than two
-# tails of 1.5 mA or four of 0.5 mA draw (signoff/pending, library:limit:rail_current)
-RAIL_MISS = {"cml_lat_dup_nx1_i1p5", "cml_dff_dup_nx1_i0p5", "cml_dff_dup_nx1_i1p5"}
+# tails of 1.5 mA, four of 0.5 mA or cml_bias draw (signoff/pending, library:limit:rail_current)
+RAIL_MISS = {"cml_lat_dup_nx1_i1p5", "cml_dff_dup_nx1_i0p5", "cml_dff_dup_nx1_i1p5", "cml_bias_nx1_i0p5"}
 
 
 @pytest.mark.parametrize("variant", [

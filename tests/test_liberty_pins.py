@@ -154,6 +154,18 @@ def test_cells_against_the_configuration(tmp_path):
     assert "gleam_case_tt: cell cml_dff_dup_nx1_i1p5 is not listed in" in result.stdout
 
 
+def test_a_cell_with_a_bench_of_its_own_needs_no_liberty(tmp_path):
+    arguments = views(tmp_path, cells=list(CELLS) + ["cml_bias_nx1_i0p5"])
+    config = tmp_path / "config.toml"
+    config.write_text(config.read_text() + '[[cell]]\nname = "cml_bias_nx1_i0p5"\nbench = "bias"\n')
+    result = check(LIBRARY, *arguments)
+    assert result.returncode == 0, result.stdout + result.stderr
+    config.write_text(config.read_text().replace('bench = "bias"', 'legal = "1"'))
+    result = check(LIBRARY, *arguments)
+    assert result.returncode == 1
+    assert "gleam_case_tt: no cell cml_bias_nx1_i0p5, which" in result.stdout
+
+
 def test_missing_netlist_fails(tmp_path):
     arguments = views(tmp_path)
     (tmp_path / "extracted" / "cml_dff_dup_nx1_i1p5.spice").unlink()

@@ -12,8 +12,8 @@ set label = bandgap
 .endc
 
 .include ../../benches/review/bias_bench.inc
-.include ../../benches/review/bias_bandgap.cir
-Xbias vbt 0 veebias bias_bandgap
+.include ../../build/cdl/cml_bias_nx1_i0p5.cdl
+Xbias vbt 0 veebias cml_bias_nx1_i0p5
 .include ../../benches/review/bias_dc.inc
 
 .end

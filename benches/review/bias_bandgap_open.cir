@@ -1,9 +1,16 @@
-* bias_bandgap with the bandgap loop broken at the base of XQF for the loop-gain test
+* cml_bias as drawn, with the bandgap loop broken at the base of XQF for the loop-gain test
 .subckt bias_bandgap_open VBT GND VEE INJ
 
 * bandgap core
 XQ1 C1E B M VEE npn13G2 Nx=1
-XQ2 C2E B E2 VEE npn13G2 Nx=8
+XQ2_1 C2E B E2 VEE npn13G2 Nx=1
+XQ2_2 C2E B E2 VEE npn13G2 Nx=1
+XQ2_3 C2E B E2 VEE npn13G2 Nx=1
+XQ2_4 C2E B E2 VEE npn13G2 Nx=1
+XQ2_5 C2E B E2 VEE npn13G2 Nx=1
+XQ2_6 C2E B E2 VEE npn13G2 Nx=1
+XQ2_7 C2E B E2 VEE npn13G2 Nx=1
+XQ2_8 C2E B E2 VEE npn13G2 Nx=1
 XR2 E2 M VEE rppd w=1u l=1.30u b=0
 XR1 M VEE VEE rppd w=1u l=2.96u b=0
 
@@ -18,8 +25,13 @@ XRC2 CT C2 VEE rppd w=0.5u l=6.22u b=0
 * XQB1 returns its current through the CT diode to keep its Vce under 1.6 V when the pair is steered
 XQB1 CT C1 BAE VEE npn13G2 Nx=1
 XQB2 BA C2 BAE VEE npn13G2 Nx=1
-XRBT BAE VEE VEE rppd w=0.5u l=5.83u b=0
+XRBT BAE VEE VEE rppd w=0.75u l=8.81u b=0
 XRBL GND BA VEE rppd w=0.5u l=12u b=0
+* Miller compensation: the base-collector junctions of four npn13G2, emitter on base
+XQM_1 C2 BA BA VEE npn13G2 Nx=1
+XQM_2 C2 BA BA VEE npn13G2 Nx=1
+XQM_3 C2 BA BA VEE npn13G2 Nx=1
+XQM_4 C2 BA BA VEE npn13G2 Nx=1
 
 * follower onto the core bases
 * XRN holds XQF near 1 mA so that the stack current, which lands on B, moves its Vce less
@@ -33,9 +45,16 @@ XRFC FCD FC VEE rppd w=2u l=2.4u b=0
 XRN B VEE VEE rppd w=2u l=6.0u b=0
 
 * level diodes
-XRUP GND S VEE rppd w=2u l=7.8u b=0
+XRUP_1 GND S VEE rppd w=1u l=7.8u b=0
+XRUP_2 GND S VEE rppd w=1u l=7.8u b=0
 XQS2 S S B2 VEE npn13G2 Nx=1
-XQS B2 B2 B VEE npn13G2 Nx=7
+XQS_1 B2 B2 B VEE npn13G2 Nx=1
+XQS_2 B2 B2 B VEE npn13G2 Nx=1
+XQS_3 B2 B2 B VEE npn13G2 Nx=1
+XQS_4 B2 B2 B VEE npn13G2 Nx=1
+XQS_5 B2 B2 B VEE npn13G2 Nx=1
+XQS_6 B2 B2 B VEE npn13G2 Nx=1
+XQS_7 B2 B2 B VEE npn13G2 Nx=1
 
 * stack-current trim
 * XRUP current and the stack Vbe rise with vdd. XQK takes a seventh of the stack current out of the

@@ -57,6 +57,89 @@ StageDef make_dup() {
     return stage;
 }
 
+// cml_bias, in five stages. Currents are in units of the 0.5 mA reference Itail,
+// a fifth above the largest of the schematic's corners, ff at -40 C.
+Nm um(double value) { return to_nm(value); }
+
+ResDef free_res(const std::string& name, const std::string& right, const std::string& left, Band band, double w,
+                double l, double current) {
+    return {name, "free", right, left, band, Lie::Free, um(w), um(l), current};
+}
+
+void currents(StageDef& stage, std::initializer_list<std::pair<const char*, double>> values) {
+    for (auto& [net, value] : values) stage.current[net] = value;
+}
+
+// Brokaw core: one emitter against eight
+StageDef make_bias_core() {
+    StageDef stage;
+    stage.name = "bias_core";
+    stage.hbts = {{"XQ1", "C1E", "B", "M"}};
+    for (int i = 1; i <= 8; ++i) stage.hbts.push_back({"XQ2_" + std::to_string(i), "C2E", "B", "E2"});
+    stage.resistors = {free_res("XR2", "M", "E2", Band::Bottom, 1.0, 1.3, 0.3),
+                       {"XR1", "emitter", "M", "VEE", Band::Bottom, Lie::Upright, um(1.0), um(2.96), 0.6}};
+    currents(stage, {{"C1E", 0.3}, {"C2E", 0.3}, {"E2", 0.3}, {"M", 0.6}, {"B", 0.1}, {"VEE", 0.6}, {"GND", 0.0}});
+    return stage;
+}
+
+// cascodes, their loads and the diode they hang from
+StageDef make_bias_cascode() {
+    StageDef stage;
+    stage.name = "bias_cascode";
+    stage.hbts = {{"XQ1C", "C1", "B2", "C1E"}, {"XQ2C", "C2", "B2", "C2E"}, {"XQCT", "GND", "GND", "CT"}};
+    stage.resistors = {free_res("XRC1", "C1", "CT", Band::Top, 0.5, 6.22, 0.3),
+                       free_res("XRC2", "C2", "CT", Band::Top, 0.5, 6.22, 0.3)};
+    stage.pairs = {{"XQ1C", "XQ2C"}};
+    currents(stage, {{"C1", 0.3}, {"C2", 0.3}, {"C1E", 0.3}, {"C2E", 0.3}, {"B2", 0.1}, {"CT", 1.4}, {"GND", 1.4}});
+    return stage;
+}
+
+// error amplifier with its Miller junctions, and the follower onto the core bases
+StageDef make_bias_amp() {
+    StageDef stage;
+    stage.name = "bias_amp";
+    stage.hbts = {{"XQB1", "CT", "C1", "BAE"}, {"XQB2", "BA", "C2", "BAE"}, {"XQF", "FC", "BA", "B"},
+                  {"XQFC", "GND", "GND", "FCD"}};
+    for (int i = 1; i <= 4; ++i) stage.hbts.push_back({"XQM_" + std::to_string(i), "C2", "BA", "BA"});
+    stage.resistors = {free_res("XRBT", "BAE", "VEE", Band::Bottom, 0.75, 8.81, 1.1),
+                       free_res("XRBL", "BA", "GND", Band::Top, 0.5, 12.0, 0.6),
+                       free_res("XRFC", "FC", "FCD", Band::Bottom, 2.0, 2.4, 2.1),
+                       free_res("XRN", "B", "VEE", Band::Bottom, 2.0, 6.0, 3.1)};
+    stage.pairs = {{"XQB1", "XQB2"}};
+    currents(stage, {{"CT", 1.4}, {"BAE", 1.1}, {"BA", 0.6}, {"C1", 0.1}, {"C2", 0.1}, {"FC", 2.1}, {"FCD", 2.1},
+                     {"B", 3.1}, {"GND", 2.7}, {"VEE", 4.2}});
+    return stage;
+}
+
+// level diodes two Vbe above B, and the trim of the replica's current
+StageDef make_bias_levels() {
+    StageDef stage;
+    stage.name = "bias_levels";
+    stage.hbts = {{"XQS2", "S", "S", "B2"}};
+    for (int i = 1; i <= 7; ++i) stage.hbts.push_back({"XQS_" + std::to_string(i), "B2", "B2", "B"});
+    stage.hbts.push_back({"XQK", "N", "B2", "B"});
+    stage.resistors = {free_res("XRUP_1", "S", "GND", Band::Top, 1.0, 7.8, 0.9),
+                       free_res("XRUP_2", "S", "GND", Band::Top, 1.0, 7.8, 0.9)};
+    currents(stage, {{"S", 1.8}, {"B2", 0.9}, {"B", 1.0}, {"N", 0.2}, {"GND", 1.8}});
+    return stage;
+}
+
+// the tail replica and the follower that drives VBT
+StageDef make_bias_replica() {
+    StageDef stage;
+    stage.name = "bias_replica";
+    stage.hbts = {{"XQDC", "N", "N", "DC"}, {"XQD", "DC", "VBT", "X"}, {"XQH", "HC", "N", "VBT"},
+                  {"XQHC", "GND", "GND", "HCD"}};
+    stage.resistors = {free_res("XRA", "N", "S", Band::Top, 1.0, 5.2, 0.9),
+                       free_res("XR5", "X", "VEE", Band::Bottom, 1.0, 7.24, 0.7),
+                       free_res("XRHC", "HC", "HCD", Band::Bottom, 2.0, 1.66, 1.6),
+                       free_res("XRH", "VBT", "VEE", Band::Bottom, 1.0, 8.4, 1.5)};
+    currents(stage, {{"N", 0.9}, {"DC", 0.7}, {"X", 0.7}, {"HC", 1.6}, {"HCD", 1.6}, {"VBT", 1.5}, {"S", 0.9},
+                     {"GND", 1.6}, {"VEE", 2.3}});
+    stage.vbt_out = 0.3;
+    return stage;
+}
+
 const std::vector<PortDef> latch_ports = {
     {"D", "INPUT", "SIGNAL"},   {"D_N", "INPUT", "SIGNAL"}, {"CK", "INPUT", "SIGNAL"},
     {"CK_N", "INPUT", "SIGNAL"}, {"Q", "OUTPUT", "SIGNAL"},  {"Q_N", "OUTPUT", "SIGNAL"},
@@ -112,10 +195,29 @@ Topology cml_dff_dup() {
     return t;
 }
 
+// the tail bias: VBT is driven here, so the Metal3 track is this cell's output
+Topology cml_bias() {
+    Topology t;
+    t.cell = "cml_bias";
+    t.ports = {{"VBT", "OUTPUT", "ANALOG"}, {"GND", "INOUT", "GROUND"}, {"VEE", "INOUT", "POWER"}};
+    auto all = same({"B", "B2", "M", "E2", "C1E", "C2E", "C1", "C2", "CT", "BA", "BAE", "FC", "FCD", "S", "N", "DC",
+                     "X", "HC", "HCD"});
+    for (auto name : {"bias_core", "bias_cascode", "bias_amp", "bias_levels", "bias_replica"})
+        t.stages.push_back({std::string(name).substr(5), &stage_def(name), all});
+    return t;
+}
+
 }  // namespace
 
 const StageDef& stage_def(const std::string& name) {
-    static const std::map<std::string, StageDef> stages = {{"lat", make_lat()}, {"dup", make_dup()}};
+    static const std::map<std::string, StageDef> stages = {
+        {"lat", make_lat()},
+        {"dup", make_dup()},
+        {"bias_core", make_bias_core()},
+        {"bias_cascode", make_bias_cascode()},
+        {"bias_amp", make_bias_amp()},
+        {"bias_levels", make_bias_levels()},
+        {"bias_replica", make_bias_replica()}};
     auto found = stages.find(name);
     if (found == stages.end()) throw InputError("unknown stage " + name);
     return found->second;
@@ -140,12 +242,13 @@ std::string Topology::net(const StageUse& use, const std::string& role) const {
     return found == use.nets.end() ? use.label + "_" + role : found->second;
 }
 
-std::vector<std::string> known_cells() { return {"cml_lat", "cml_lat_dup", "cml_dff_dup"}; }
+std::vector<std::string> known_cells() { return {"cml_lat", "cml_lat_dup", "cml_dff_dup", "cml_bias"}; }
 
 Topology topology(const std::string& cell) {
     if (cell == "cml_lat") return cml_lat();
     if (cell == "cml_lat_dup") return cml_lat_dup();
     if (cell == "cml_dff_dup") return cml_dff_dup();
+    if (cell == "cml_bias") return cml_bias();
     throw InputError("unknown cell " + cell);
 }
 

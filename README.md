@@ -43,6 +43,7 @@ libz3 come from the PyPI package z3-solver (5.5.0.0), which CMake finds through
 | cml_lat_dup_nx1_i1p5 | 1 | 1.5 mA | 2 | 14 | 200 ohm | 294 ohm | 50.88 x 26.88 | 1367.7 |
 | cml_dff_dup_nx1_i0p5 | 1 | 0.5 mA | 4 | 28 | 600 ohm | 1000 ohm | 101.76 x 26.88 | 2735.3 |
 | cml_dff_dup_nx1_i1p5 | 1 | 1.5 mA | 4 | 28 | 200 ohm | 294 ohm | 101.76 x 26.88 | 2735.3 |
+| cml_bias_nx1_i0p5 | 1 | 0.25 mA replica | feeds 9 of 1.5 mA | 33 | - | - | 133.92 x 26.88 | 3599.8 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/gleam.toml`.
 
@@ -55,6 +56,10 @@ while CK = 1. Data pins sit at L1 (GND to GND - 0.3 V), clock pins
 one Vbe lower (L2). VBT is the tail bias, one Metal3 track across the tile at the same
 height in every cell. RE of each drive is sized from that drive's own Vbe, so every
 drive takes its tail current from the same VBT.
+
+cml_bias drives VBT. Its fanout is nine tails of 1.5 mA beside one of 0.5 mA (the bias
+bench's case): a cml_lat_nx1_i1p5, eight more 1.5 mA tails and a cml_lat_nx1_i0p5 on
+one cml_bias. Each tail on VBT copies its 0.25 mA replica, scaled by its RE.
 
 ## Layout
 
@@ -83,6 +88,14 @@ Q_N from Y_N, and inside a stage a free track or column separates their wires. S
 pins are Metal2 pieces on 0.48 um columns across two Metal3 tracks that nothing else
 uses. `build/plan/VARIANT.rules.txt` lists for each rule row how close the layout comes
 to it: binding, or the slack the grid leaves.
+
+A resistor stands upright in its band with one head on the band's rail (the loads and
+RE of the latches), or lies along x in the band (cml_bias, whose resistors join inner
+nets or are longer than a band is high). A lying resistor is the rppd PCell turned by
+90 degrees; each head that is not on the band's rail has a Metal2 stub to the channel
+next to the band. An HBT terminal on GND rises on a Metal2 column from the top channel
+to the GND rail, and a VBT that a stage drives (cml_bias) drops on one column from
+channel 0 to its Metal3 track.
 
 gleam-gen takes one or more variants and solves each distinct stage once per run. It
 exits 2 on a bad drive, an unknown cell or a garbled or missing rule table, naming the
@@ -129,8 +142,9 @@ tails' count x Itail x vdd as well.
 
 ## Benches and datasheet
 
-The spec check of the sign-off runs four benches on the extracted netlists at tt, ss and
-ff. Each cell is fed from its own copy of the stand-in VBT reference of the logic check.
+The spec check of the sign-off runs five benches on the extracted netlists at tt, ss and
+ff. In the first four each cell is fed from its own copy of the stand-in VBT reference of
+the logic check.
 
 | bench | measures | rows |
 |---|---|---|
@@ -138,6 +152,7 @@ ff. Each cell is fed from its own copy of the stand-in VBT reference of the logi
 | `benches/headroom.sp` with `headroom.py` | static Vce and forward Vbc of every npn13G2 over four input states, at -40 and 125 C; tail currents; supply current; output levels; hottest junction | tail_current, vce_max, vbc_max, output_high, output_low; stretch vce_stretch, junction_stretch |
 | `benches/delay.sp` | CK-to-Q at the 50 % differential crossing, Q rising and falling | stretch delay_stretch |
 | `benches/toggle.sp` | highest clock of a divide-by-2 (Q_N to D) with 0.27 V swing, 2 to 40 GHz in 9 runs | stretch toggle_stretch |
+| `benches/bias.sp` | cml_bias under a cml_lat of each drive and eight more 1.5 mA tails, at -40 and 125 C: tail currents and swing at fanout 1 and 9, Vce and forward Vbc of its own npn13G2, start-up from a 1 ns ramp, VBT after a fanout step | tail_05_f1, tail_15_f1, tail_05_f9, tail_15_f9, swing_05_f9, swing_15_f9, startup, startup_state, bias_vce_max, bias_vbc_max, vbt_ripple |
 
 Each output is loaded by one cml_dff_dup D input of its own drive and a route load of
 10 fF at 0.5 mA or 50 fF at 1.5 mA. This is the largest load the swing rows hold for.
@@ -152,11 +167,15 @@ names the commit and date of its run, so signoff does not hold it equal to a reb
 
 ## Tail bias
 
-cml_bias is not built yet, and every bench, check and characterisation takes VBT from
-the stand-in reference. Its circuit, a Brokaw bandgap whose tail replica sets VBT, holds
-the swing of both drives at every corner at schematic level, but twelve of its thirteen
-resistors have no rail end or are longer than the template's bands allow. The template
-change it needs, the cell and its sign-off are planned in "cml_bias plan" in `doc/`.
-`make review` runs the schematic decks of that circuit (`bias_bandgap_*`, `bias_start_*`,
-`bias_headroom_*`, `bias_loop_*`, `bias_zout_*`) and of a replica loop drawn to today's
-resistor rule (`bias_template_*`).
+cml_bias_nx1_i0p5 drives VBT: a Brokaw bandgap with a base-current helper, whose tail
+replica sets VBT so that every tail copies it, scaled by its RE ("cml_bias plan" in
+`doc/`). `make review` runs its schematic decks on `build/cdl/cml_bias_nx1_i0p5.cdl`
+(`bias_bandgap_*`, `bias_start_*`, `bias_headroom_*`, `bias_loop_*`, `bias_zout_*`) and
+those of a replica loop drawn to the upright resistors (`bias_template_*`). The sign-off
+judges the cell with `benches/bias.sp` on its extracted netlist, in place of the logic
+and arcs checks, and `make test` ends with `doc/vbt_second.py`, which holds VBT at tt to
+Vbe(0.5 mA) + 0.5 mA x RE within 20 mV.
+
+Every other bench, check and characterisation still takes VBT from the stand-in
+reference. With cml_bias as the fixture of every deck the characterisation runs 2.2 times
+as long, which would take the 2-core CI past 60 minutes (`library:fixture:vbt`).

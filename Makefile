@@ -79,7 +79,7 @@ datasheet:
 	$(PYTHON) doc/toggle_second.py --run build/signoff/gleam/spec/toggle/tt --variant cml_dff_dup_nx1_i0p5 \
 	  --out build/doc/toggle_second.txt
 	$(PYTHON) doc/datasheet.py --spec build/signoff/gleam/spec --lef lef --kit build/kit/kit_cells.csv \
-	  --second build/doc/toggle_second.txt \
+	  --second build/doc/toggle_second.txt --bias-second build/doc/vbt_second.txt \
 	  --run "of commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes'), $$(date -u +%Y-%m-%d)" \
 	  --out doc/datasheet.rst
 

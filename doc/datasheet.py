@@ -117,6 +117,7 @@ def main():
     parser.add_argument("--lef", required=True)
     parser.add_argument("--kit", required=True)
     parser.add_argument("--second", required=True)
+    parser.add_argument("--bias-second", required=True)
     parser.add_argument("--run", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
@@ -135,6 +136,10 @@ def main():
                 raise ValueError(f"{variant}.lef has no SIZE")
             areas[variant] = (float(size.group(1)), float(size.group(2)))
         second = read_figures(args.second)
+        with open(args.bias_second) as handle:
+            bias_second = handle.read().strip()
+        if not re.search(r" pass at a limit of ", bias_second) or "\n" in bias_second:
+            raise ValueError(f"{args.bias_second} holds no passing VBT comparison")
     except (OSError, ValueError, KeyError) as error:
         fail(str(error))
     if not summary:
@@ -337,6 +342,11 @@ def main():
             f"step above ({second['second_ghz_above']:.3f} GHz), and read the outputs before each rising",
             f"clock crossing: {second['second_swing_at']:.4f} V at the found rate (toggles) and",
             f"{second['second_swing_above']:.4f} V one step above (below 0.27 V).",
+            "",
+            "VBT of cml_bias_nx1_i0p5 at tt and 27 C, by ``doc/vbt_second.py`` on the extracted cell",
+            "against Vbe of one npn13G2 at 0.5 mA plus 0.5 mA through the 1000 ohm RE:",
+            "",
+            f"    {bias_second}",
             ""]
 
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)

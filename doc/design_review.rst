@@ -579,7 +579,10 @@ where a check or budget would be wrong, low where only a report would be.
        and rule reports of the six other variants, generated before and after the change,
        compared equal on 2026-12-20, and the rebuilt check holds their LEF; unit tests
        ``free_heads_leave_the_bands_rail``, ``free_head_on_the_far_rail_is_refused``,
-       ``stub_width_follows_current_and_rows`` and ``hbt_on_vee_is_refused``.
+       ``stub_width_follows_current_and_rows`` and ``hbt_on_vee_is_refused``. ``make
+       abutment-probe`` with cml_bias among the tiles (2026-12-20) gave one marker,
+       npn13G2.bR, the kit's recommended bound of 4000 npn13G2 emitters per chip, over the
+       probe's whole array of 10480.
    * - G2
      - With an ideal 0.3 V reference, a replica loop drawn to that rule (13 npn13G2 and
        7 rppd, 1.76 mA of its own at tt) holds the swing at tt (0.299 V for both drives

@@ -1,13 +1,18 @@
+import pytest
+
 from conftest import ROOT, run
 
 GENERATOR = ROOT / "doc" / "datasheet.py"
+PASSING_VBT = ("cml_bias_nx1_i0p5 tt 27 C: vbe 0.84349 V, hand 1.34349 V, simulated 1.34693 V, "
+               "difference +3.45 mV, pass at a limit of 20 mV\n")
 
 
 def test_missing_spec_run_fails(tmp_path):
     kit = tmp_path / "kit.csv"
     kit.write_text("cell\n")
     result = run("python3", GENERATOR, "--spec", tmp_path / "none", "--lef", ROOT / "lef", "--kit", kit,
-                 "--second", tmp_path / "none.txt", "--run", "test", "--out", tmp_path / "datasheet.rst")
+                 "--second", tmp_path / "none.txt", "--bias-second", tmp_path / "none.txt", "--run", "test",
+                 "--out", tmp_path / "datasheet.rst")
     assert result.returncode != 0
     assert "datasheet.py:" in result.stderr
     assert not (tmp_path / "datasheet.rst").exists()
@@ -23,10 +28,27 @@ def test_run_without_figures_fails(tmp_path):
     kit.write_text("cell\n")
     figures = tmp_path / "second.txt"
     figures.write_text("second_ghz_at = 4.5\n")
+    bias = tmp_path / "vbt_second.txt"
+    bias.write_text(PASSING_VBT)
     result = run("python3", GENERATOR, "--spec", spec, "--lef", ROOT / "lef", "--kit", kit,
-                 "--second", figures, "--run", "test", "--out", tmp_path / "datasheet.rst")
+                 "--second", figures, "--bias-second", bias, "--run", "test", "--out", tmp_path / "datasheet.rst")
     assert result.returncode != 0
     assert "holds no figures" in result.stderr
+
+
+@pytest.mark.parametrize("text", [PASSING_VBT.replace(" pass at", " fail at"), "", "garbled\n"])
+def test_a_vbt_second_opinion_that_did_not_pass_fails(tmp_path, text):
+    kit = tmp_path / "kit.csv"
+    kit.write_text("cell\n")
+    figures = tmp_path / "second.txt"
+    figures.write_text("second_ghz_at = 4.5\n")
+    (tmp_path / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n")
+    bias = tmp_path / "vbt_second.txt"
+    bias.write_text(text)
+    result = run("python3", GENERATOR, "--spec", tmp_path, "--lef", ROOT / "lef", "--kit", kit,
+                 "--second", figures, "--bias-second", bias, "--run", "test", "--out", tmp_path / "datasheet.rst")
+    assert result.returncode != 0
+    assert "holds no passing VBT comparison" in result.stderr
 
 
 def load():

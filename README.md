@@ -162,7 +162,9 @@ check (`build/signoff/gleam/spec`), the LEF and the kit's `sg13g2_dlhq_1` and
 `sg13g2_dfrbpq_1` (LEF and typical Liberty, read by `doc/kit_cells.py`). It checks
 power and swing of cml_lat_nx1_i0p5 against Itail x VEE and Itail x RL at tt, and reruns
 the toggle rate of cml_dff_dup_nx1_i0p5 at tt in a second transient
-(`doc/toggle_second.py`), and writes nothing when one of them disagrees. The datasheet
+(`doc/toggle_second.py`), and writes nothing when one of them disagrees. It quotes the
+VBT comparison that `make test` left in `build/doc/vbt_second.txt`, and refuses one that
+did not pass. The datasheet
 names the commit and date of its run, so signoff does not hold it equal to a rebuilt one.
 
 ## Tail bias

@@ -177,7 +177,9 @@ are:
      - at most 1000 uV
      - VBT peak to peak 20 ns after the fanout drops from 9 to 1
 
-The current rows miss at ss and 125 C and at ff and -40 C (row G3) and stand in
+A stretch row, bias_vce_stretch, holds the same Vce to 1.4 V (BVCEO minimum) and gates
+nothing; XQF reaches 1.442 V at ff and 125 C. The current rows miss at ss and 125 C and
+at ff and -40 C (row G3) and stand in
 ``signoff/pending`` with their figures. ``make test`` ends with ``doc/vbt_second.py``,
 which compares VBT of the extracted cell at tt and 27 C with Vbe(0.5 mA) + 0.5 mA x RE
 from the model and the drive table, and fails beyond 20 mV. The bias track check runs on

@@ -152,7 +152,7 @@ the logic check.
 | `benches/headroom.sp` with `headroom.py` | static Vce and forward Vbc of every npn13G2 over four input states, at -40 and 125 C; tail currents; supply current; output levels; hottest junction | tail_current, vce_max, vbc_max, output_high, output_low; stretch vce_stretch, junction_stretch |
 | `benches/delay.sp` | CK-to-Q at the 50 % differential crossing, Q rising and falling | stretch delay_stretch |
 | `benches/toggle.sp` | highest clock of a divide-by-2 (Q_N to D) with 0.27 V swing, 2 to 40 GHz in 9 runs | stretch toggle_stretch |
-| `benches/bias.sp` | cml_bias under a cml_lat of each drive and eight more 1.5 mA tails, at -40 and 125 C: tail currents and swing at fanout 1 and 9, Vce and forward Vbc of its own npn13G2, start-up from a 1 ns ramp, VBT after a fanout step | tail_05_f1, tail_15_f1, tail_05_f9, tail_15_f9, swing_05_f9, swing_15_f9, startup, startup_state, bias_vce_max, bias_vbc_max, vbt_ripple |
+| `benches/bias.sp` | cml_bias under a cml_lat of each drive and eight more 1.5 mA tails, at -40 and 125 C: tail currents and swing at fanout 1 and 9, Vce and forward Vbc of its own npn13G2, start-up from a 1 ns ramp, VBT after a fanout step | tail_05_f1, tail_15_f1, tail_05_f9, tail_15_f9, swing_05_f9, swing_15_f9, startup, startup_state, bias_vce_max, bias_vbc_max, vbt_ripple; stretch bias_vce_stretch |
 
 Each output is loaded by one cml_dff_dup D input of its own drive and a route load of
 10 fF at 0.5 mA or 50 fF at 1.5 mA. This is the largest load the swing rows hold for.

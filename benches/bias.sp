@@ -20,12 +20,12 @@ Xslow d dn ck ckn qslow qnslow vbt 0 veeslow cml_lat_nx1_i0p5
 Xfast d dn ck ckn qfast qnfast vbt 0 veefast cml_lat_nx1_i1p5
 
 * the other eight tails of fanout 9, off while their emitter supply is at 0 V; in the
-* transient they come on at 40 ns and go off at 80 ns
+* transient they come on at 20 ns and go off at 40 ns
 .subckt tail c b e_supply vee
 XQ c b e vee npn13G2 Nx=1
 XRE e e_supply vee rppd w=2u l=2.005u b=0
 .ends
-Vtails veetails 0 dc 0 pwl(0 0 40n 0 40.1n {-vdd} 80n {-vdd} 80.1n 0)
+Vtails veetails 0 dc 0 pwl(0 0 20n 0 20.1n {-vdd} 40n {-vdd} 40.1n 0)
 Vcol col 0 dc -1.7
 Xt1 col vbt veetails vee tail
 Xt2 col vbt veetails vee tail
@@ -104,23 +104,23 @@ echo "bias_vbc_max = $vbc_most"
 * VBT rings at about 10 GHz as it comes up. Keep the step limit at 10 ps: at 20 ps start_ns
 * reads up to 0.13 ns off, and ff at 125 C stops on a timestep too small in the core
 alter vtails dc = 0
-tran 1p 120n 0 10p uic
+tran 1p 60n 0 10p uic
 let vbt_vee = v(vbt) - v(veebias)
-meas tran vbt_ramp find vbt_vee at=39.95n
-meas tran vbt_on find vbt_vee at=79.95n
-meas tran vbt_off find vbt_vee at=119.95n
-meas tran slow_current find i(vslow) at=39.95n
+meas tran vbt_ramp find vbt_vee at=19.95n
+meas tran vbt_on find vbt_vee at=39.95n
+meas tran vbt_off find vbt_vee at=59.95n
+meas tran slow_current find i(vslow) at=19.95n
 
 * each settling time is the last time outside its band
-let early = time lt 39.95n
-let stepon = (time gt 40n) * (time lt 79.95n)
-let stepoff = time gt 80n
+let early = time lt 19.95n
+let stepon = (time gt 20n) * (time lt 39.95n)
+let stepoff = time gt 40n
 let start_ns = vecmax((abs(vbt_vee - vbt_ramp) gt 0.01 * vbt_ramp) * early * time) * 1e9
-let settle_on_ns = (vecmax((abs(vbt_vee - vbt_on) gt 1m) * stepon * time) - 40n) * 1e9
-let settle_off_ns = (vecmax((abs(vbt_vee - vbt_off) gt 1m) * stepoff * time) - 80n) * 1e9
+let settle_on_ns = (vecmax((abs(vbt_vee - vbt_on) gt 1m) * stepon * time) - 20n) * 1e9
+let settle_off_ns = (vecmax((abs(vbt_vee - vbt_off) gt 1m) * stepoff * time) - 40n) * 1e9
 
-* a loop that rings on never settles, so the last 20 ns must be flat
-let late = time gt 100n
+* a loop that rings on never settles, so the last 10 ns must be flat
+let late = time gt 50n
 let ripple_uv = (vecmax(vbt_vee * late) - vecmin(vbt_vee * late + 10 * (1 - late))) * 1e6
 
 * started is 0 if VBT settles off the operating point's value or the 0.5 mA tail stays dry

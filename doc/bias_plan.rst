@@ -175,7 +175,7 @@ are:
      - largest static Vce and forward Vbc of the cell's own npn13G2, fanout 1 and 9
    * - vbt_ripple
      - at most 1000 uV
-     - VBT peak to peak 20 ns after the fanout drops from 9 to 1
+     - VBT peak to peak from 10 to 20 ns after the fanout drops from 9 to 1
 
 A stretch row, bias_vce_stretch, holds the same Vce to 1.4 V (BVCEO minimum) and gates
 nothing; XQF reaches 1.442 V at ff and 125 C. The current rows miss at ss and 125 C and

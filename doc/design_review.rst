@@ -641,9 +641,10 @@ where a check or budget would be wrong, low where only a report would be.
        then had 72 degrees and 20 dB at tt, and the extracted cell stays static at tt,
        ss and ff at -40, 27 and 125 C. These runs were made in a scratch folder and are
        not committed.
-     - The bias bench's ``vbt_ripple`` row: VBT moves at most 1000 uV peak to peak 20 ns
-       after the fanout step, against 2.2 to 28 uV on the extracted cell at every corner
-       and temperature (``signoff sim signoff/gleam.toml bias``, 2026-12-20).
+     - The bias bench's ``vbt_ripple`` row: VBT moves at most 1000 uV peak to peak from
+       10 to 20 ns after the fanout step, against 18 to 67 uV on the extracted cell at
+       every corner and temperature (``signoff sim signoff/gleam.toml bias``,
+       2026-12-20).
    * - G6
      - The start-up decks of G4 took 20 ps steps. With gear integration that damps the
        ringing of a marginal loop: before compensation, ff at -40 C gave VBT within 1 %

@@ -193,3 +193,15 @@ arcs 915 s, spec 1060 s, faults 169 s), in a clean clone with an empty HOME. Tha
 ``596b5fb`` took 1653 s under ``taskset -c 3-7`` on 5 cores (characterisation 622 s, arcs
 217 s, spec 627 s), while a helper's ngspice runs and then the 2-core run shared the
 machine.
+
+``.ci/run`` of commit ``d16c087``, which adds cml_bias (its generation and drawing, the
+kit's DRC, LVS and extraction, the bias bench in the logic and spec checks, and the VBT
+second opinion), took 3446 s (57.4 minutes) under ``taskset -c 0,1`` in a clean clone with
+an empty HOME: pytest 202 s, characterisation 1528 s, logic 277 s, arcs 1128 s, spec
+1274 s and faults 332 s. An abutment probe and two characterisation trials ran on the
+other six cores during its first half, so these figures are high by an unknown share;
+the characterisation alone took 1316 to 1386 s in the earlier runs. The bias bench's
+transient was halved after this run (``deac097``). ``.ci/run`` of ``deac097`` on all 8
+cores took 1400 s (characterisation 356 s, logic 78 s, arcs 96 s, spec 556 s, faults
+180 s). With cml_bias as the fixture of every deck, the characterisation of two cells at
+tt took 2.2 times as long on 2 cores (design review row G7), which does not fit.

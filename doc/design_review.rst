@@ -301,8 +301,10 @@ where a check or budget would be wrong, low where only a report would be.
        each tail falls to 1.354 and 1.251 mA. A hand calculation at 27 C, 49.6 uA x 1000 ohm plus
        Vt ln(0.5 / 0.450) gives 52.3 mV.
      - Medium
-     - cml_bias gets a base-current helper or buffer and a stated fanout.
-     - Not built yet: ``library:cell:cml_bias``.
+     - cml_bias drives VBT through the base-current helper XQH and is stated for nine
+       1.5 mA tails beside one of 0.5 mA (G4).
+     - The bias bench's rows at fanout 1 and 9 (``benches/bias.sp``). The other benches
+       and checks still run on the stand-in (``library:fixture:vbt``).
    * - V8
      - Abutment was not checked. Each edge band holds ring pSD whose gap at a junction
        must be zero or at least pSD.b.
@@ -463,7 +465,7 @@ where a check or budget would be wrong, low where only a report would be.
        the base current of four 1.5 mA tails at 125 C (V7). The same logic deck, rerun
        outside the sign-off with an ideal buffer on VBT, settles at -0.2880 V.
      - Listed in ``signoff/pending`` until cml_bias, with its base-current helper,
-       replaces the stand-in (``library:cell:cml_bias``).
+       replaces the stand-in (``library:fixture:vbt``).
    * - B1
      - The per-level budget of R1 for the latches and flip-flop. Spec run of the benches
        (``benches/headroom.sp``, four input states, clock through an npn13G2 follower):

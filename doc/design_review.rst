@@ -639,9 +639,9 @@ where a check or budget would be wrong, low where only a report would be.
      - High
      - Miller compensation of the error amplifier: four npn13G2 with the emitter on the
        base, collector on C2 and base on BA, whose base-collector junctions (about 2.5 fF
-       each, reverse biased by 0.27 V) bridge XQB2. With the wiring capacitors the loop
-       then had 72 degrees and 20 dB at tt, and the extracted cell stays static at tt,
-       ss and ff at -40, 27 and 125 C. These runs were made in a scratch folder and are
+       each, from 0.27 V reverse to 0.21 V forward over the corners) bridge XQB2. With
+       the wiring capacitors the loop then had 72 degrees and 20 dB at tt, and the
+       extracted cell stays static at tt, ss and ff at -40, 27 and 125 C. These runs were made in a scratch folder and are
        not committed.
      - The bias bench's ``vbt_ripple`` row: VBT moves at most 1000 uV peak to peak from
        10 to 20 ns after the fanout step, against 18 to 67 uV on the extracted cell at

@@ -70,20 +70,15 @@ def header(run_folder):
     return lines + [".temp 27"]
 
 
+def op_deck(title, head, circuit, name, expression):
+    # one operating point of the circuit, printing the expression as name
+    control = [".control", "set num_threads=1", "op", f"let {name} = {expression}", f"print {name}", ".endc", ".end"]
+    return "\n".join([f"* vbt_second: {title}"] + head[1:] + [""] + circuit + control) + "\n"
+
+
 def cell_deck(head, cells):
-    body = f"""
-.include {cells}
-Vee VEE 0 dc {{-vdd}}
-X1 VBT 0 VEE {CELL}
-.control
-set num_threads=1
-op
-let vbt = v(VBT) - v(VEE)
-print vbt
-.endc
-.end
-"""
-    return "\n".join([f"* vbt_second: {CELL} alone at 27 C"] + head[1:]) + body
+    circuit = [f".include {cells}", "Vee VEE 0 dc {-vdd}", f"X1 VBT 0 VEE {CELL}"]
+    return op_deck(f"{CELL} alone at 27 C", head, circuit, "vbt", "v(VBT) - v(VEE)")
 
 
 def device_deck(head, itail, re_ohm):
@@ -91,22 +86,10 @@ def device_deck(head, itail, re_ohm):
     # -2 vbe, so Ic is exactly itail at a tail's own Vce: the collector of a clock pair at -vbe
     # over an emitter at its RE drop above VEE. The model's self-heating moves Vbe by some 20 mV
     # between that point and a collector on GND, so the bias matters.
-    body = f"""
-Vee VEE 0 dc {{-vdd}}
-Vemitter emitter 0 dc {{-vdd + {itail * re_ohm:.6g}}}
-Vcollector target 0 dc {{-2 * vbe}}
-Itail target collector {itail:.6g}
-XQ collector base emitter VEE npn13G2 Nx=1
-Eservo base emitter collector target 1e4
-.control
-set num_threads=1
-op
-let vbe = v(base) - v(emitter)
-print vbe
-.endc
-.end
-"""
-    return "\n".join([f"* vbt_second: one npn13G2 at Ic = {itail * 1e3:g} mA and 27 C"] + head[1:]) + body
+    circuit = ["Vee VEE 0 dc {-vdd}", f"Vemitter emitter 0 dc {{-vdd + {itail * re_ohm:.6g}}}",
+               "Vcollector target 0 dc {-2 * vbe}", f"Itail target collector {itail:.6g}",
+               "XQ collector base emitter VEE npn13G2 Nx=1", "Eservo base emitter collector target 1e4"]
+    return op_deck(f"one npn13G2 at Ic = {itail * 1e3:g} mA and 27 C", head, circuit, "vbe", "v(base) - v(emitter)")
 
 
 def read_op(text, name):

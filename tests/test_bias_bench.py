@@ -6,6 +6,7 @@ from conftest import ROOT
 
 CDL = ROOT / "cells" / "cml_bias.cdl.in"
 BENCH = ROOT / "benches" / "bias.sp"
+REVIEW = ROOT / "benches" / "review" / "bias_headroom.inc"
 
 
 def cdl_triples(text):
@@ -31,8 +32,9 @@ def bench_triples(text):
     return set(zip(lists["col"], lists["bas"], lists["emi"]))
 
 
-def test_the_bench_reads_every_kind_of_npn13g2_of_the_cell():
-    assert bench_triples(BENCH.read_text()) == cdl_triples(CDL.read_text())
+@pytest.mark.parametrize("deck", [BENCH, REVIEW], ids=lambda path: path.name)
+def test_the_deck_reads_every_kind_of_npn13g2_of_the_cell(deck):
+    assert bench_triples(deck.read_text()) == cdl_triples(CDL.read_text())
 
 
 def test_a_device_the_bench_does_not_read_is_found():

@@ -18,35 +18,33 @@ def test_missing_spec_run_fails(tmp_path):
     assert not (tmp_path / "datasheet.rst").exists()
 
 
+def generate(tmp_path, spec, bias_text):
+    # the generator on a spec folder, an empty kit table and second opinions of its own
+    kit = tmp_path / "kit.csv"
+    kit.write_text("cell\n")
+    figures = tmp_path / "second.txt"
+    figures.write_text("second_ghz_at = 4.5\n")
+    bias = tmp_path / "vbt_second.txt"
+    bias.write_text(bias_text)
+    return run("python3", GENERATOR, "--spec", spec, "--lef", ROOT / "lef", "--kit", kit, "--second", figures,
+               "--bias-second", bias, "--run", "test", "--out", tmp_path / "datasheet.rst")
+
+
 def test_run_without_figures_fails(tmp_path):
     spec = tmp_path / "spec"
     (spec / "swing" / "tt_rate_2").mkdir(parents=True)
     (spec / "swing" / "tt_rate_2" / "run.log").write_text("no figures here\n")
     (spec / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n"
                                    "| swing | at least 0.27 | 0.3 | V | tt | 0.3 | 0.3 | met |\n")
-    kit = tmp_path / "kit.csv"
-    kit.write_text("cell\n")
-    figures = tmp_path / "second.txt"
-    figures.write_text("second_ghz_at = 4.5\n")
-    bias = tmp_path / "vbt_second.txt"
-    bias.write_text(PASSING_VBT)
-    result = run("python3", GENERATOR, "--spec", spec, "--lef", ROOT / "lef", "--kit", kit,
-                 "--second", figures, "--bias-second", bias, "--run", "test", "--out", tmp_path / "datasheet.rst")
+    result = generate(tmp_path, spec, PASSING_VBT)
     assert result.returncode != 0
     assert "holds no figures" in result.stderr
 
 
 @pytest.mark.parametrize("text", [PASSING_VBT.replace(" pass at", " fail at"), "", "garbled\n"])
 def test_a_vbt_second_opinion_that_did_not_pass_fails(tmp_path, text):
-    kit = tmp_path / "kit.csv"
-    kit.write_text("cell\n")
-    figures = tmp_path / "second.txt"
-    figures.write_text("second_ghz_at = 4.5\n")
     (tmp_path / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n")
-    bias = tmp_path / "vbt_second.txt"
-    bias.write_text(text)
-    result = run("python3", GENERATOR, "--spec", tmp_path, "--lef", ROOT / "lef", "--kit", kit,
-                 "--second", figures, "--bias-second", bias, "--run", "test", "--out", tmp_path / "datasheet.rst")
+    result = generate(tmp_path, tmp_path, text)
     assert result.returncode != 0
     assert "holds no passing VBT comparison" in result.stderr
 

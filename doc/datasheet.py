@@ -186,7 +186,10 @@ def main():
 
     out += ["Swing", "-----", "",
             "Single-ended swing of Q and Q_N (the smaller) with data alternating, in V, from",
-            "``benches/swing.sp`` in the runs ``spec/swing/CORNER_rate_RATE``.", ""]
+            "``benches/swing.sp`` in the runs ``spec/swing/CORNER_rate_RATE``. Each cell is in",
+            "clocked use: a latch is the slave of a master-slave pair of its variant, and each",
+            "output drives the D input of a clocked cml_dff_dup. The levels are read 2 ps before",
+            "the rising clock edges, at which that load stores.", ""]
     rows = []
     for variant in VARIANTS:
         row = [variant]

@@ -148,14 +148,17 @@ the logic check.
 
 | bench | measures | rows |
 |---|---|---|
-| `benches/swing.sp` | swing of Q and Q_N with alternating data at 2, 4 and 6 Gbit/s | swing |
+| `benches/swing.sp` | swing of Q and Q_N in clocked use with alternating data at 2, 4 and 6 Gbit/s, each latch the slave of a master-slave pair, read before the rising edges at which the load stores | swing |
 | `benches/headroom.sp` with `headroom.py` | static Vce and forward Vbc of every npn13G2 over four input states, at -40 and 125 C; tail currents; supply current; output levels; hottest junction | tail_current, vce_max, vbc_max, output_high, output_low; stretch vce_stretch, junction_stretch |
 | `benches/delay.sp` | CK-to-Q at the 50 % differential crossing, Q rising and falling | stretch delay_stretch |
 | `benches/toggle.sp` | highest clock of a divide-by-2 (Q_N to D) with 0.27 V swing, 2 to 40 GHz in 9 runs | stretch toggle_stretch |
 | `benches/bias.sp` | cml_bias under a cml_lat of each drive and eight more 1.5 mA tails, at -40 and 125 C: tail currents and swing at fanout 1 and 9, Vce and forward Vbc of its own npn13G2, start-up from a 1 ns ramp, VBT after a fanout step | tail_05_f1, tail_15_f1, tail_05_f9, tail_15_f9, swing_05_f9, swing_15_f9, startup, startup_state, bias_vce_max, bias_vbc_max, vbt_ripple; stretch bias_vce_stretch |
 
 Each output is loaded by one cml_dff_dup D input of its own drive and a route load of
-10 fF at 0.5 mA or 50 fF at 1.5 mA. This is the largest load the swing rows hold for.
+10 fF at 0.5 mA or 50 fF at 1.5 mA. This is the largest load the swing rows hold for. In
+the swing bench that load is clocked as the next flip-flop of a register, so its input
+pair switches at every clock edge, and a latch takes its D from a latch of the same
+variant on the inverted clock, so D moves after it closes.
 
 `make datasheet`, run after `make test`, writes `doc/datasheet.rst` from the last spec
 check (`build/signoff/gleam/spec`), the LEF and the kit's `sg13g2_dlhq_1` and

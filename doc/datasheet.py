@@ -247,7 +247,11 @@ def main():
             "``benches/toggle.sp`` in the runs ``spec/delay/CORNER`` and ``spec/toggle/CORNER``.",
             "A latch's toggle rate is that of two latches as master and slave. The search takes",
             "7 bisection steps between 2 and 40 GHz, so the rate found lies within 0.3 GHz below",
-            "the highest passing clock.", ""]
+            "the highest passing clock.",
+            "",
+            "Clock and data edges are characterised up to 70 ps (20 to 80 %), the largest",
+            "slew of the Liberty tables. With slower clock edges a flip-flop can pass a new bit on",
+            "the falling edge, so the clock must stay within that slew.", ""]
     rows = []
     for variant in VARIANTS:
         row = [variant]

@@ -7,7 +7,7 @@ finding of the review of the plan changes made with the first cell (V1 to V10) a
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
 made while the duplicated cells were built (D1 to D3), while they were characterised
 (B1 to B4), while the VBT track got its own check (K1) and while the Liberty was
-characterised (L1 to L4) and while cml_bias was planned and built (G1 to G7). A row gives the failing case, how severe it
+characterised (L1 to L4), while cml_bias was planned and built (G1 to G7) and when the swing bench was clocked (W1). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -229,10 +229,9 @@ where a check or budget would be wrong, low where only a report would be.
        0.5 mA drive is stated for 10 fF beside its cml_dff_dup input and the 1.5 mA drive
        for 50 fF.
      - The swing row of the spec check on the extracted netlists (``benches/swing.sp``),
-       which loads Q and Q_N with one cml_dff_dup input and 10 fF (0.5 mA) or 50 fF
-       (1.5 mA). Its least swing is 0.2734 V (cml_dff_dup_nx1_i0p5, ss, 6 Gbit/s) apart from
-       cml_dff_dup_nx1_i1p5 at ss, which D3 holds. The delay and toggle benches use the
-       same load.
+       which loads Q and Q_N with the D input of a clocked cml_dff_dup and 10 fF (0.5 mA)
+       or 50 fF (1.5 mA). It holds at tt and ff and misses at ss (W1). The delay and toggle
+       benches use the same load.
    * - C5
      - The VEE rail drop along a row shifts tail currents and no row measures it.
        Schematic run ``benches/review/vee_drop.sp`` (``make review``): 23 tails of
@@ -458,14 +457,20 @@ where a check or budget would be wrong, low where only a report would be.
        extracted coupling (``library:check:coupling_second``).
    * - D3
      - The logic check of cml_dff_dup_nx1_i1p5 at ss settles Q and Q_N at -0.2696 V
-       against the -0.27 V low level. In the spec check the same cell swings 0.2635,
-       0.2615 and 0.2597 V at 2, 4 and 6 Gbit/s at ss and its highest low is -0.2695 V.
+       against the -0.27 V low level. In the spec check the same cell swings 0.2635 V at
+       ss and 2 Gbit/s, and its highest low is -0.2695 V.
      - Medium
      - None in the cell. The stand-in bias is an unbuffered 0.5 mA reference, which loses
        the base current of four 1.5 mA tails at 125 C (V7). The same logic deck, rerun
        outside the sign-off with an ideal buffer on VBT, settles at -0.2880 V.
      - Listed in ``signoff/pending`` until cml_bias, with its base-current helper,
        replaces the stand-in (``library:fixture:vbt``).
+   * - W1
+     - The swing bench held every latch and load transparent. In clocked use at ss
+       the swing misses 0.27 V, down to 0.2575 V at 6 Gbit/s (cml_dff_dup_nx1_i1p5).
+     - Medium
+     - None after three attempts.
+     - The swing row, listed in ``signoff/pending``.
    * - B1
      - The per-level budget of R1 for the latches and flip-flop. Spec run of the benches
        (``benches/headroom.sp``, four input states, clock through an npn13G2 follower):

@@ -126,9 +126,9 @@ with setup and hold of D against the storing edge.
 |---|---|
 | delay and slew | single-ended on the 0.30 V swing, 50 % and 20 to 80 %, 3 input slews by 3 loads |
 | largest load | one cml_dff_dup D input of the same drive plus 10 fF (0.5 mA) or 50 fF (1.5 mA) |
+| largest slew | 70 ps (20 to 80 %), clock and data; slower clock edges are outside the library |
 | setup and hold | bisection in 8 steps from -50 to 150 ps, 2 by 2 slews: the least time at which Q (single-ended, 50 % of its own levels) is pushed out under 1 %, or a held output moves under 1 % of the swing beyond a run with D moved 250 ps away |
 | pin capacitance | charge over swing |
-| largest slew | 70 ps (20 to 80 %), clock and data; slower clock edges are outside the library |
 | leakage | static power of the tails |
 | energy | per output edge, from the supplies less leakage |
 

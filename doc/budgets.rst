@@ -205,3 +205,13 @@ transient was halved after this run (``deac097``). ``.ci/run`` of ``deac097`` on
 cores took 1400 s (characterisation 356 s, logic 78 s, arcs 96 s, spec 556 s, faults
 180 s). With cml_bias as the fixture of every deck, the characterisation of two cells at
 tt took 2.2 times as long on 2 cores (design review row G7), which does not fit.
+
+``.ci/run`` of commit ``ccd5d53``, whose swing bench runs each latch as the slave of a
+master-slave pair (four more latches in each of its nine runs) and clocks every load, took
+1470 s on all 8 cores in a clean clone with an empty HOME: pytest 183 s, characterisation
+353 s, logic 100 s, arcs 128 s, spec 662 s and faults 165 s. That of ``e33a4e2``, which adds
+documents and a test to it, took 3546 s (59.1 minutes) under ``taskset -c 0,1``: pytest
+199 s, characterisation 1511 s, logic 313 s, arcs 1206 s, spec 1437 s and faults 300 s.
+Another ``.ci/run`` of ``e33a4e2`` held cores 2 to 7 for the first 26 minutes of that run,
+so its figures are high by an unknown share. The characterisation, whose work did not
+change, took 1257 s in the 2-core run of ``11aed6e`` on an otherwise idle machine.

@@ -38,10 +38,11 @@ def measured(text):
 def faults(text):
     cells = instances(text)
     pulsed = clocks(text)
+    read = measured(text)
     driver = {pins[pin]: name for name, (_, pins) in cells.items() for pin in ("Q", "Q_N")}
     found = []
     for name, (cell, pins) in cells.items():
-        if pins["Q"] not in measured(text):
+        if pins["Q"] not in read:
             continue
         loads = [other for other, (_, opins) in cells.items() if opins["D"] == pins["Q"]]
         if not loads:

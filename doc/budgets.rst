@@ -215,3 +215,9 @@ documents and a test to it, took 3546 s (59.1 minutes) under ``taskset -c 0,1``:
 Another ``.ci/run`` of ``e33a4e2`` held cores 2 to 7 for the first 26 minutes of that run,
 so its figures are high by an unknown share. The characterisation, whose work did not
 change, took 1257 s in the 2-core run of ``11aed6e`` on an otherwise idle machine.
+
+``.ci/run`` of commit ``80439d0``, which adds only documents and a test to ``e33a4e2``, took
+4128 s (68.8 minutes) under ``taskset -c 0,1`` in a clean clone with an empty HOME, with
+nothing else running: pytest 227 s, characterisation 1679 s, logic 379 s, arcs 1536 s,
+spec 1775 s and faults 330 s. That is over the 60 minutes, and it stands in
+``signoff/pending`` (``library:limit:ci_two_cores``).

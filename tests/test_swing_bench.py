@@ -44,7 +44,7 @@ def faults(text):
     for name, (cell, pins) in cells.items():
         if pins["Q"] not in read:
             continue
-        loads = [other for other, (_, opins) in cells.items() if opins["D"] == pins["Q"]]
+        loads = [other for other, (_, opins) in cells.items() if (opins["D"], opins["D_N"]) == (pins["Q"], pins["Q_N"])]
         if not loads:
             found.append(f"{name}: no load on Q")
         for load in loads:
@@ -78,6 +78,8 @@ def test_every_cell_of_the_bench_is_read():
     ("swing_load_held.sp", "X1: load Xl1 is not clocked"),
     ("swing_latch_from_source.sp", "X1: D comes from no latch"),
     ("swing_master_same_clock.sp", "X1: D comes from Xm1, not a cml_lat_nx1_i0p5 on the inverted clock"),
+    ("swing_load_inverted_clock.sp", "X1: load Xl1 is not on the same clock"),
+    ("swing_no_load.sp", "X1: no load on Q"),
 ])
 def test_a_bench_out_of_clocked_use_is_found(case, fault):
     assert faults((CASES / case).read_text()) == [fault]

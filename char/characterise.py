@@ -412,7 +412,7 @@ def grid_points(windows, stop):
     return points
 
 
-def deck_text(setting, title, runs):
+def deck_text(setting, title, runs, start_apart=False):
     lines = [f"* {setting.cell} {title} at {setting.corner.name}"]
     lines += setting.models
     lines.append(f".temp {setting.corner.temp:g}")
@@ -426,6 +426,9 @@ def deck_text(setting, title, runs):
               "vmeas_vee vee_cell VEE 0",
               "vstep_vbt vbt_cell VBT pwl(0 0 1 0)",
               f"xdut d d_n ck ck_n q q_n vbt_cell 0 vee_cell {setting.cell}"]
+    if start_apart:
+        low, high = setting.levels["Q"]
+        lines.append(f".ic v(q)={low:g} v(q_n)={high:g}")
     for pin in INPUTS:
         for name in (pin, INPUTS[pin]):
             low = setting.levels[name][0]
@@ -459,6 +462,7 @@ def deck_text(setting, title, runs):
 
 FAULTS = re.compile(r"error|aborted|timestep too small|singular matrix|could not find|can't find|no such vector",
                     re.I)
+STEP_FAULT = re.compile(r"timestep too small", re.I)
 
 
 def read_waveform(path):
@@ -487,11 +491,15 @@ def read_waveform(path):
                                                              for index, name in enumerate(DATA)})
 
 
-def simulate(setting, title, runs, environment):
+def simulate(setting, title, runs, environment, start_apart=False):
+    """the runs' waveforms from one ngspice deck. A holding latch starts at its symmetric
+    operating point, Q at Q_N; where ngspice stops with too small a step, the deck runs once
+    more with Q and Q_N started at their levels (the clock edges before each measured
+    edge set the state either way), and its first log is kept as deck_symmetric.log"""
     folder = setting.folder / title
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
-    deck.write_text(deck_text(setting, title, runs))
+    deck.write_text(deck_text(setting, title, runs, start_apart))
     for run in runs:
         (folder / f"{run.name}.txt").unlink(missing_ok=True)
     log = folder / "deck.log"
@@ -507,6 +515,9 @@ def simulate(setting, title, runs, environment):
         raise CharError(f"{deck}: ngspice exited with {done.returncode}, see {log}")
     for line in log.read_text(errors="replace").splitlines():
         if FAULTS.search(line):
+            if STEP_FAULT.search(line) and not start_apart:
+                log.replace(folder / "deck_symmetric.log")
+                return simulate(setting, title, runs, environment, start_apart=True)
             raise CharError(f"{deck}: ngspice says {line.strip()!r}")
     return {run.name: read_waveform(folder / f"{run.name}.txt") for run in runs}
 

@@ -7,7 +7,8 @@ finding of the review of the plan changes made with the first cell (V1 to V10) a
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
 made while the duplicated cells were built (D1 to D3), while they were characterised
 (B1 to B4), while the VBT track got its own check (K1) and while the Liberty was
-characterised (L1 to L4), while cml_bias was planned and built (G1 to G7) and when the swing bench was clocked (W1). A row gives the failing case, how severe it
+characterised (L1 to L4), while cml_bias was planned and built (G1 to G7), when the swing bench was clocked (W1) and
+in a kit-rule run on a clean checkout of 2d7ca14 (E1). A row gives the failing case, how severe it
 is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
 marks a row whose covering test is still in ``signoff/pending``. Runs named
 ``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
@@ -436,7 +437,8 @@ where a check or budget would be wrong, low where only a report would be.
        two copies of a bit then sit at the far ends of the latch with both clock pairs
        and tails between them. For cml_lat_dup the second column's centre
        (9.15 um) from each end of the 50.88 um tile leaves 50.88 - 2 x 9.15 = 32.58 um,
-       as ``study/pair_spacing.py`` reads from the GDS.
+       as ``study/pair_spacing.py`` reads from the GDS of cml_lat_dup_nx1_i0p5 (32.581 to
+       32.586 um in cml_lat_dup_nx1_i1p5, whose layout moved with row E1).
      - ``study/pair_spacing.py`` on the GDS of every circuit C variant
        (``tests/test_pair_spacing.py``, ``make study-tables``), against 22.0 um, two
        pitches of the thesis's 3x3 array (section 4.4.2). Its tests: unequal pairs in
@@ -456,8 +458,8 @@ where a check or budget would be wrong, low where only a report would be.
        the coupling table of ``doc/upset.rst``. Not built yet: a second opinion on the
        extracted coupling (``library:check:coupling_second``).
    * - D3
-     - The logic check of cml_dff_dup_nx1_i1p5 at ss settles Q and Q_N at -0.2696 V
-       against the -0.27 V low level. In the spec check the same cell swings 0.2635 V at
+     - The logic check of cml_dff_dup_nx1_i1p5 at ss settles Q and Q_N at -0.2693 to
+       -0.2696 V against the -0.27 V low level. In the spec check the same cell swings 0.2635 V at
        ss and 2 Gbit/s, and its highest low is -0.2695 V.
      - Medium
      - None in the cell. The stand-in bias is an unbuffered 0.5 mA reference, which loses
@@ -467,10 +469,31 @@ where a check or budget would be wrong, low where only a report would be.
        replaces the stand-in (``library:fixture:vbt``).
    * - W1
      - The swing bench held every latch and load transparent. In clocked use at ss
-       the swing misses 0.27 V, down to 0.2575 V at 6 Gbit/s (cml_dff_dup_nx1_i1p5).
+       the swing misses 0.27 V, down to 0.2566 V at 6 Gbit/s (cml_dff_dup_nx1_i1p5).
      - Medium
      - None after three attempts.
      - The swing row, listed in ``signoff/pending``.
+   * - E1
+     - In cml_lat_dup_nx1_i1p5, Metal1 tracks of Q and Q_N 1.84 um high ended 0.18 um from
+       the ring's 0.5 um side strip, where M1.e asks 0.22 um. gleam-gen held a track's
+       end to the ring at M1.b whatever its height. The kit's DRC deck, run with its
+       Metal1 table on that layout, reported nothing.
+     - High
+     - A track whose wire or via pad runs more than 1.0 um beside a ring side strip keeps
+       M1.e from it. The rule table gained the rule's width and run as the condition rows
+       M1.e.width and M1.e.run. The layouts of the cells with such tracks moved (the
+       1.5 mA latches and flip-flop, and cml_bias); none changed size, and the 0.5 mA
+       cells are as before. On the moved layout three delay decks of
+       cml_dff_dup_nx1_i1p5 at ss stopped at 1.22 ns with too small a step, while a
+       holding latch left its symmetric operating point; the characteriser runs such a
+       deck once more with Q and Q_N started at their levels. The swing of
+       cml_dff_dup_nx1_i1p5 at ss fell from 0.2575 to 0.2566 V (W1), and the CK and CK_N
+       capacitance of cml_lat_nx1_i1p5 at ss rose from 9.37 and 9.40 fF to 10.04 and
+       9.68 fF, past the arcs check's factor of 1.35; both are listed.
+     - ``test_wide_track_ends_keep_m1e_from_the_ring`` in ``tests/test_generator.py``,
+       on every variant's plan (it finds the three tracks in the plan of 2d7ca14);
+       ``test_a_step_fault_reruns_the_deck_with_the_outputs_apart`` and
+       ``test_another_fault_is_not_rerun`` in ``tests/test_characterise.py``.
    * - B1
      - The per-level budget of R1 for the latches and flip-flop. Spec run of the benches
        (``benches/headroom.sp``, four input states, clock through an npn13G2 follower):
@@ -555,8 +578,9 @@ where a check or budget would be wrong, low where only a report would be.
        not count as a glitch; listed. Energy: the supply charge of one CK edge of
        cml_dff_dup_nx1_i1p5 at tt, above a baseline stepped at the edge, is -8.7 fJ over
        200 ps and -3.0 fJ over 1000 ps on the characteriser's waveforms, so the figure
-       depends on the window and is not settled; the 8 items are listed, the CV2 item as
-       a ``tool:`` row.
+       depends on the window and is not settled; the 8 items were listed, the CV2 item as
+       a ``tool:`` row. With the layouts of row E1 one energy item and one hold item
+       stay listed; the CV2 item passes (-0.3738 fJ against -0.4305 fJ) and lost its row.
      - The arcs check: 814 of 826 items passing before, 816 of 828 after the setup change
        (``signoff run signoff/gleam.toml --only arcs,liberty`` on the libraries of that
        change).

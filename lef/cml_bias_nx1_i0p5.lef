@@ -71,23 +71,23 @@ MACRO cml_bias_nx1_i0p5
         RECT 72.740 0.000 73.240 22.480 ;
         RECT 48.920 0.750 49.220 2.430 ;
         RECT 48.920 23.210 49.220 26.130 ;
-        RECT 63.410 0.750 63.710 5.325 ;
+        RECT 63.410 0.750 63.710 3.680 ;
         RECT 63.000 8.740 70.265 10.580 ;
-        RECT 56.135 10.840 69.090 11.000 ;
+        RECT 55.310 10.840 69.090 11.000 ;
         RECT 60.815 17.140 69.090 17.300 ;
-        RECT 57.005 20.500 61.850 20.660 ;
+        RECT 57.005 20.500 61.775 20.660 ;
         RECT 58.090 10.000 59.870 10.580 ;
         RECT 51.195 16.300 59.870 16.880 ;
-        RECT 50.335 17.140 53.905 17.300 ;
-        RECT 57.005 14.200 68.895 14.360 ;
+        RECT 50.335 15.880 53.905 16.040 ;
+        RECT 57.005 15.880 68.895 16.040 ;
         RECT 62.805 20.920 68.895 21.080 ;
         RECT 49.775 20.500 51.495 21.500 ;
         RECT 61.295 7.060 62.625 8.480 ;
-        RECT 61.295 14.620 63.095 16.040 ;
-        RECT 51.400 7.900 59.665 9.320 ;
-        RECT 50.335 9.580 52.945 9.740 ;
-        RECT 51.000 14.620 53.425 16.040 ;
-        RECT 53.135 21.340 55.960 21.500 ;
+        RECT 61.295 14.200 63.095 15.620 ;
+        RECT 51.400 8.320 59.665 9.740 ;
+        RECT 50.335 10.840 52.945 11.000 ;
+        RECT 51.000 14.200 53.425 15.620 ;
+        RECT 53.135 20.500 55.960 20.660 ;
         RECT 73.640 6.055 110.200 6.555 ;
         RECT 73.640 21.980 110.200 22.480 ;
         RECT 73.640 0.000 74.140 22.480 ;
@@ -274,96 +274,96 @@ MACRO cml_bias_nx1_i0p5
         RECT 56.800 18.115 57.500 19.670 ;
         RECT 57.005 19.925 57.295 20.135 ;
         RECT 57.915 17.615 58.125 17.905 ;
-        RECT 62.025 13.540 63.875 13.780 ;
-        RECT 61.975 11.270 63.925 11.510 ;
-        RECT 62.600 11.745 63.300 13.300 ;
-        RECT 62.395 13.555 63.505 13.765 ;
-        RECT 61.975 11.245 62.185 11.535 ;
-        RECT 50.425 13.540 52.275 13.780 ;
-        RECT 50.375 11.270 52.325 11.510 ;
-        RECT 51.000 11.745 51.700 13.300 ;
-        RECT 50.590 13.555 52.110 13.765 ;
-        RECT 50.375 11.245 50.585 11.535 ;
-        RECT 56.225 13.540 58.075 13.780 ;
-        RECT 56.175 11.270 58.125 11.510 ;
-        RECT 56.800 11.745 57.500 13.300 ;
-        RECT 57.005 13.555 57.295 13.765 ;
-        RECT 56.175 11.245 56.385 11.535 ;
-        RECT 67.825 13.540 69.675 13.780 ;
-        RECT 67.775 11.270 69.725 11.510 ;
-        RECT 68.400 11.745 69.100 13.300 ;
-        RECT 68.605 13.555 68.895 13.765 ;
-        RECT 67.775 11.245 67.985 11.535 ;
+        RECT 62.025 13.700 63.875 13.940 ;
+        RECT 61.975 11.430 63.925 11.670 ;
+        RECT 62.600 11.905 63.300 13.460 ;
+        RECT 62.395 13.715 63.505 13.925 ;
+        RECT 61.975 11.405 62.185 11.695 ;
+        RECT 50.425 13.700 52.275 13.940 ;
+        RECT 50.375 11.430 52.325 11.670 ;
+        RECT 51.000 11.905 51.700 13.460 ;
+        RECT 50.590 13.715 52.110 13.925 ;
+        RECT 50.375 11.405 50.585 11.695 ;
         RECT 67.825 19.910 69.675 20.150 ;
         RECT 67.775 17.640 69.725 17.880 ;
         RECT 68.400 18.115 69.100 19.670 ;
         RECT 68.605 19.925 68.895 20.135 ;
         RECT 67.775 17.615 67.985 17.905 ;
+        RECT 67.825 13.700 69.675 13.940 ;
+        RECT 67.775 11.430 69.725 11.670 ;
+        RECT 68.400 11.905 69.100 13.460 ;
+        RECT 68.605 13.715 68.895 13.925 ;
+        RECT 67.775 11.405 67.985 11.695 ;
         RECT 62.025 19.910 63.875 20.150 ;
         RECT 61.975 17.640 63.925 17.880 ;
         RECT 62.600 18.115 63.300 19.670 ;
         RECT 62.805 19.925 63.095 20.135 ;
         RECT 61.975 17.615 62.185 17.905 ;
+        RECT 56.225 13.700 58.075 13.940 ;
+        RECT 56.175 11.430 58.125 11.670 ;
+        RECT 56.800 11.905 57.500 13.460 ;
+        RECT 57.005 13.715 57.295 13.925 ;
+        RECT 56.175 11.405 56.385 11.695 ;
         RECT 48.920 1.720 49.220 2.430 ;
         RECT 58.290 1.720 58.590 2.430 ;
         RECT 58.335 1.725 58.545 2.425 ;
         RECT 48.920 23.210 49.220 23.670 ;
         RECT 61.480 23.210 61.780 23.670 ;
         RECT 61.485 23.335 61.775 23.545 ;
-        RECT 59.370 1.720 59.670 3.680 ;
-        RECT 62.330 1.720 62.630 3.680 ;
-        RECT 59.415 2.145 59.625 3.255 ;
-        RECT 62.375 2.145 62.585 3.255 ;
-        RECT 63.410 3.365 63.710 5.325 ;
-        RECT 69.970 3.365 70.270 5.325 ;
-        RECT 70.015 3.585 70.225 5.105 ;
+        RECT 59.370 3.365 59.670 5.325 ;
+        RECT 62.330 3.365 62.630 5.325 ;
+        RECT 59.415 3.790 59.625 4.900 ;
+        RECT 62.375 3.790 62.585 4.900 ;
+        RECT 63.410 1.720 63.710 3.680 ;
+        RECT 69.970 1.720 70.270 3.680 ;
+        RECT 70.015 1.940 70.225 3.460 ;
         RECT 51.245 20.650 51.455 21.350 ;
-        RECT 50.375 17.075 50.585 17.365 ;
+        RECT 50.375 15.815 50.585 16.105 ;
         RECT 51.195 16.485 51.895 16.695 ;
         RECT 57.045 20.435 57.255 20.725 ;
-        RECT 57.915 14.135 58.125 14.425 ;
+        RECT 57.915 15.815 58.125 16.105 ;
         RECT 56.600 16.485 57.300 16.695 ;
-        RECT 62.845 14.775 63.055 15.885 ;
+        RECT 62.845 14.355 63.055 15.465 ;
         RECT 61.975 10.775 62.185 11.065 ;
         RECT 63.040 8.900 63.250 10.420 ;
-        RECT 51.040 14.775 51.660 15.885 ;
-        RECT 50.375 9.515 50.585 9.805 ;
-        RECT 51.440 8.055 51.650 9.165 ;
-        RECT 57.045 14.135 57.255 14.425 ;
-        RECT 56.175 10.775 56.385 11.065 ;
-        RECT 57.240 10.775 57.450 11.065 ;
-        RECT 68.645 14.135 68.855 14.425 ;
-        RECT 67.775 10.775 67.985 11.065 ;
-        RECT 68.840 10.775 69.050 11.065 ;
+        RECT 51.040 14.355 51.660 15.465 ;
+        RECT 50.375 10.775 50.585 11.065 ;
+        RECT 51.440 8.475 51.650 9.585 ;
         RECT 68.645 20.855 68.855 21.145 ;
         RECT 67.775 17.075 67.985 17.365 ;
         RECT 68.840 17.075 69.050 17.365 ;
+        RECT 68.645 15.815 68.855 16.105 ;
+        RECT 67.775 10.775 67.985 11.065 ;
+        RECT 68.840 10.775 69.050 11.065 ;
         RECT 62.845 20.855 63.055 21.145 ;
         RECT 61.975 17.075 62.185 17.365 ;
         RECT 63.040 17.075 63.250 17.365 ;
+        RECT 57.045 15.815 57.255 16.105 ;
+        RECT 56.175 10.775 56.385 11.065 ;
+        RECT 57.240 10.775 57.450 11.065 ;
         RECT 58.090 10.185 58.790 10.395 ;
         RECT 61.525 20.435 61.735 20.725 ;
-        RECT 59.415 8.055 59.625 9.165 ;
+        RECT 59.415 8.475 59.625 9.585 ;
         RECT 62.375 7.215 62.585 8.325 ;
         RECT 70.015 8.900 70.225 10.420 ;
-        RECT 54.440 21.315 55.960 21.525 ;
-        RECT 64.215 10.775 64.425 11.065 ;
-        RECT 64.215 17.075 64.425 17.365 ;
+        RECT 54.440 20.475 55.960 20.685 ;
+        RECT 65.175 10.775 65.385 11.065 ;
+        RECT 65.175 17.075 65.385 17.365 ;
         RECT 60.855 17.075 61.065 17.365 ;
         RECT 60.855 20.435 61.065 20.725 ;
         RECT 59.170 10.185 59.870 10.395 ;
         RECT 59.170 16.485 59.870 16.695 ;
-        RECT 64.695 14.135 64.905 14.425 ;
-        RECT 64.695 20.855 64.905 21.145 ;
+        RECT 65.655 15.815 65.865 16.105 ;
+        RECT 65.655 20.855 65.865 21.145 ;
         RECT 61.335 7.215 61.545 8.325 ;
-        RECT 61.335 14.775 61.545 15.885 ;
-        RECT 52.695 9.515 52.905 9.805 ;
-        RECT 52.695 14.775 52.905 15.885 ;
-        RECT 53.175 14.775 53.385 15.885 ;
-        RECT 53.175 21.275 53.385 21.565 ;
-        RECT 67.095 8.900 67.305 10.420 ;
-        RECT 53.655 17.075 53.865 17.365 ;
-        RECT 66.615 20.855 66.825 21.145 ;
+        RECT 61.335 14.355 61.545 15.465 ;
+        RECT 52.695 10.775 52.905 11.065 ;
+        RECT 52.695 14.355 52.905 15.465 ;
+        RECT 53.175 14.355 53.385 15.465 ;
+        RECT 53.175 20.435 53.385 20.725 ;
+        RECT 64.695 8.900 64.905 10.420 ;
+        RECT 53.655 15.815 53.865 16.105 ;
+        RECT 64.215 15.815 64.425 16.105 ;
         RECT 49.815 20.650 50.025 21.350 ;
         RECT 81.665 12.255 83.515 12.495 ;
         RECT 81.615 9.985 83.565 10.225 ;
@@ -576,42 +576,42 @@ MACRO cml_bias_nx1_i0p5
         RECT 33.020 9.095 33.220 14.630 ;
         RECT 32.540 13.930 32.740 19.465 ;
         RECT 51.000 19.930 51.700 21.350 ;
-        RECT 50.380 17.075 50.580 17.905 ;
+        RECT 50.380 15.815 50.580 17.905 ;
         RECT 50.820 16.445 52.275 18.315 ;
         RECT 57.005 19.930 57.295 20.725 ;
-        RECT 57.920 14.135 58.120 17.905 ;
+        RECT 57.920 15.815 58.120 17.905 ;
         RECT 56.225 16.445 57.680 18.315 ;
-        RECT 62.395 13.560 63.505 15.885 ;
-        RECT 61.980 10.775 62.180 11.535 ;
-        RECT 62.420 8.900 63.875 11.945 ;
-        RECT 50.590 13.560 52.110 15.885 ;
-        RECT 50.380 9.515 50.580 11.535 ;
-        RECT 50.820 8.055 52.275 11.945 ;
-        RECT 57.005 13.560 57.295 14.425 ;
-        RECT 56.180 10.775 56.380 11.535 ;
-        RECT 56.620 10.775 58.075 11.945 ;
-        RECT 68.605 13.560 68.895 14.425 ;
-        RECT 67.780 10.775 67.980 11.535 ;
-        RECT 68.220 10.775 69.675 11.945 ;
+        RECT 62.395 13.720 63.505 15.465 ;
+        RECT 61.980 10.775 62.180 11.695 ;
+        RECT 62.420 8.900 63.875 12.105 ;
+        RECT 50.590 13.720 52.110 15.465 ;
+        RECT 50.380 10.775 50.580 11.695 ;
+        RECT 50.820 8.475 52.275 12.105 ;
         RECT 68.605 19.930 68.895 21.145 ;
         RECT 67.780 17.075 67.980 17.905 ;
         RECT 68.220 17.075 69.675 18.315 ;
+        RECT 68.605 13.720 68.895 16.105 ;
+        RECT 67.780 10.775 67.980 11.695 ;
+        RECT 68.220 10.775 69.675 12.105 ;
         RECT 62.805 19.930 63.095 21.145 ;
         RECT 61.980 17.075 62.180 17.905 ;
         RECT 62.420 17.075 63.875 18.315 ;
+        RECT 57.005 13.720 57.295 16.105 ;
+        RECT 56.180 10.775 56.380 11.695 ;
+        RECT 56.620 10.775 58.075 12.105 ;
         RECT 58.090 1.725 58.790 10.435 ;
         RECT 61.480 20.435 61.780 23.585 ;
-        RECT 59.255 2.145 59.785 9.165 ;
-        RECT 62.215 2.145 62.745 8.325 ;
-        RECT 69.730 3.585 70.510 10.420 ;
-        RECT 54.440 21.275 55.960 26.275 ;
-        RECT 64.220 10.775 64.420 17.365 ;
+        RECT 59.255 3.790 59.785 9.585 ;
+        RECT 62.215 3.790 62.745 8.325 ;
+        RECT 69.730 1.940 70.510 10.420 ;
+        RECT 54.440 20.435 55.960 26.275 ;
+        RECT 65.180 10.775 65.380 17.365 ;
         RECT 60.860 17.075 61.060 20.725 ;
         RECT 59.170 10.145 59.870 16.735 ;
-        RECT 64.700 14.135 64.900 21.145 ;
-        RECT 61.175 7.215 61.705 15.885 ;
-        RECT 52.700 9.515 52.900 15.885 ;
-        RECT 53.180 14.775 53.380 21.565 ;
+        RECT 65.660 15.815 65.860 21.145 ;
+        RECT 61.175 7.215 61.705 15.465 ;
+        RECT 52.700 10.775 52.900 15.465 ;
+        RECT 53.180 14.355 53.380 20.725 ;
         RECT 82.035 12.275 83.145 13.790 ;
         RECT 81.620 7.835 81.820 10.250 ;
         RECT 82.060 8.465 83.515 10.660 ;
@@ -673,22 +673,22 @@ MACRO cml_bias_nx1_i0p5
         RECT 120.860 15.815 121.060 19.675 ;
         RECT 126.530 8.890 126.910 15.470 ;
         RECT 23.420 9.095 23.620 9.820 ;
-        RECT 67.060 8.945 67.340 10.375 ;
+        RECT 64.660 8.945 64.940 10.375 ;
         RECT 89.890 9.100 90.590 15.430 ;
-        RECT 24.860 12.875 25.060 14.005 ;
-        RECT 37.820 13.715 38.020 15.685 ;
+        RECT 24.860 12.875 25.060 15.685 ;
+        RECT 37.820 15.395 38.020 16.115 ;
         RECT 13.340 13.295 13.540 14.015 ;
         RECT 42.620 13.295 42.820 15.265 ;
         RECT 43.100 13.715 43.300 16.105 ;
         RECT 86.780 8.465 86.980 14.005 ;
-        RECT 38.300 18.755 38.500 21.145 ;
-        RECT 53.660 17.075 53.860 19.045 ;
-        RECT 43.580 19.175 43.780 21.145 ;
-        RECT 66.620 20.855 66.820 21.575 ;
-        RECT 41.585 19.600 41.935 20.465 ;
-        RECT 49.745 19.600 50.095 21.305 ;
-        RECT 95.420 16.655 95.620 20.305 ;
-        RECT 117.980 15.815 118.180 16.945 ;
+        RECT 38.300 15.815 38.500 21.145 ;
+        RECT 53.660 15.815 53.860 16.535 ;
+        RECT 43.580 16.235 43.780 19.465 ;
+        RECT 64.220 15.815 64.420 16.535 ;
+        RECT 41.585 19.855 41.935 20.720 ;
+        RECT 49.745 20.020 50.095 21.305 ;
+        RECT 95.420 19.595 95.620 20.315 ;
+        RECT 117.980 15.815 118.180 19.885 ;
         RECT 84.610 20.230 85.310 21.140 ;
         RECT 112.450 20.440 113.150 21.310 ;
         RECT 25.625 10.450 27.475 12.005 ;
@@ -807,77 +807,77 @@ MACRO cml_bias_nx1_i0p5
         RECT 56.225 18.115 58.075 19.670 ;
         RECT 57.005 19.930 57.295 20.130 ;
         RECT 57.920 17.615 58.120 17.905 ;
-        RECT 62.025 11.745 63.875 13.300 ;
-        RECT 62.395 13.560 63.505 13.760 ;
-        RECT 61.980 11.245 62.180 11.535 ;
-        RECT 50.425 11.745 52.275 13.300 ;
-        RECT 50.590 13.560 52.110 13.760 ;
-        RECT 50.380 11.245 50.580 11.535 ;
-        RECT 56.225 11.745 58.075 13.300 ;
-        RECT 57.005 13.560 57.295 13.760 ;
-        RECT 56.180 11.245 56.380 11.535 ;
-        RECT 67.825 11.745 69.675 13.300 ;
-        RECT 68.605 13.560 68.895 13.760 ;
-        RECT 67.780 11.245 67.980 11.535 ;
+        RECT 62.025 11.905 63.875 13.460 ;
+        RECT 62.395 13.720 63.505 13.920 ;
+        RECT 61.980 11.405 62.180 11.695 ;
+        RECT 50.425 11.905 52.275 13.460 ;
+        RECT 50.590 13.720 52.110 13.920 ;
+        RECT 50.380 11.405 50.580 11.695 ;
         RECT 67.825 18.115 69.675 19.670 ;
         RECT 68.605 19.930 68.895 20.130 ;
         RECT 67.780 17.615 67.980 17.905 ;
+        RECT 67.825 11.905 69.675 13.460 ;
+        RECT 68.605 13.720 68.895 13.920 ;
+        RECT 67.780 11.405 67.980 11.695 ;
         RECT 62.025 18.115 63.875 19.670 ;
         RECT 62.805 19.930 63.095 20.130 ;
         RECT 61.980 17.615 62.180 17.905 ;
+        RECT 56.225 11.905 58.075 13.460 ;
+        RECT 57.005 13.720 57.295 13.920 ;
+        RECT 56.180 11.405 56.380 11.695 ;
         RECT 58.340 1.725 58.540 2.425 ;
         RECT 61.485 23.340 61.775 23.540 ;
-        RECT 59.420 2.145 59.620 3.255 ;
-        RECT 62.380 2.145 62.580 3.255 ;
-        RECT 70.020 3.585 70.220 5.105 ;
+        RECT 59.420 3.790 59.620 4.900 ;
+        RECT 62.380 3.790 62.580 4.900 ;
+        RECT 70.020 1.940 70.220 3.460 ;
         RECT 51.250 20.650 51.450 21.350 ;
-        RECT 50.380 17.075 50.580 17.365 ;
+        RECT 50.380 15.815 50.580 16.105 ;
         RECT 51.195 16.490 51.895 16.690 ;
         RECT 57.050 20.435 57.250 20.725 ;
-        RECT 57.920 14.135 58.120 14.425 ;
+        RECT 57.920 15.815 58.120 16.105 ;
         RECT 56.600 16.490 57.300 16.690 ;
-        RECT 62.850 14.775 63.050 15.885 ;
+        RECT 62.850 14.355 63.050 15.465 ;
         RECT 61.980 10.775 62.180 11.065 ;
         RECT 63.045 8.900 63.245 10.420 ;
-        RECT 51.045 14.775 51.655 15.885 ;
-        RECT 50.380 9.515 50.580 9.805 ;
-        RECT 51.445 8.055 51.645 9.165 ;
-        RECT 57.050 14.135 57.250 14.425 ;
-        RECT 56.180 10.775 56.380 11.065 ;
-        RECT 57.245 10.775 57.445 11.065 ;
-        RECT 68.650 14.135 68.850 14.425 ;
-        RECT 67.780 10.775 67.980 11.065 ;
-        RECT 68.845 10.775 69.045 11.065 ;
+        RECT 51.045 14.355 51.655 15.465 ;
+        RECT 50.380 10.775 50.580 11.065 ;
+        RECT 51.445 8.475 51.645 9.585 ;
         RECT 68.650 20.855 68.850 21.145 ;
         RECT 67.780 17.075 67.980 17.365 ;
         RECT 68.845 17.075 69.045 17.365 ;
+        RECT 68.650 15.815 68.850 16.105 ;
+        RECT 67.780 10.775 67.980 11.065 ;
+        RECT 68.845 10.775 69.045 11.065 ;
         RECT 62.850 20.855 63.050 21.145 ;
         RECT 61.980 17.075 62.180 17.365 ;
         RECT 63.045 17.075 63.245 17.365 ;
+        RECT 57.050 15.815 57.250 16.105 ;
+        RECT 56.180 10.775 56.380 11.065 ;
+        RECT 57.245 10.775 57.445 11.065 ;
         RECT 58.090 10.190 58.790 10.390 ;
         RECT 61.530 20.435 61.730 20.725 ;
-        RECT 59.420 8.055 59.620 9.165 ;
+        RECT 59.420 8.475 59.620 9.585 ;
         RECT 62.380 7.215 62.580 8.325 ;
         RECT 70.020 8.900 70.220 10.420 ;
-        RECT 54.440 21.320 55.960 21.520 ;
-        RECT 64.220 10.775 64.420 11.065 ;
-        RECT 64.220 17.075 64.420 17.365 ;
+        RECT 54.440 20.480 55.960 20.680 ;
+        RECT 65.180 10.775 65.380 11.065 ;
+        RECT 65.180 17.075 65.380 17.365 ;
         RECT 60.860 17.075 61.060 17.365 ;
         RECT 60.860 20.435 61.060 20.725 ;
         RECT 59.170 10.190 59.870 10.390 ;
         RECT 59.170 16.490 59.870 16.690 ;
-        RECT 64.700 14.135 64.900 14.425 ;
-        RECT 64.700 20.855 64.900 21.145 ;
+        RECT 65.660 15.815 65.860 16.105 ;
+        RECT 65.660 20.855 65.860 21.145 ;
         RECT 61.340 7.215 61.540 8.325 ;
-        RECT 61.340 14.775 61.540 15.885 ;
-        RECT 52.700 9.515 52.900 9.805 ;
-        RECT 52.700 14.775 52.900 15.885 ;
-        RECT 53.180 14.775 53.380 15.885 ;
-        RECT 53.180 21.275 53.380 21.565 ;
+        RECT 61.340 14.355 61.540 15.465 ;
+        RECT 52.700 10.775 52.900 11.065 ;
+        RECT 52.700 14.355 52.900 15.465 ;
+        RECT 53.180 14.355 53.380 15.465 ;
+        RECT 53.180 20.435 53.380 20.725 ;
         RECT 54.440 26.030 55.960 26.230 ;
-        RECT 67.100 8.900 67.300 10.420 ;
-        RECT 53.660 17.075 53.860 17.365 ;
-        RECT 66.620 20.855 66.820 21.145 ;
+        RECT 64.700 8.900 64.900 10.420 ;
+        RECT 53.660 15.815 53.860 16.105 ;
+        RECT 64.220 15.815 64.420 16.105 ;
         RECT 49.820 20.650 50.020 21.350 ;
         RECT 81.665 10.460 83.515 12.015 ;
         RECT 82.035 12.275 83.145 12.475 ;
@@ -1004,13 +1004,13 @@ MACRO cml_bias_nx1_i0p5
         RECT 112.450 21.110 113.150 21.310 ;
       LAYER Metal3 ;
         RECT 23.375 9.140 90.385 9.760 ;
-        RECT 24.815 13.760 38.065 13.960 ;
+        RECT 24.815 15.440 38.065 15.640 ;
         RECT 13.295 13.340 42.865 13.540 ;
         RECT 43.055 13.760 87.025 13.960 ;
-        RECT 38.255 18.800 53.905 19.000 ;
-        RECT 43.535 20.900 66.865 21.100 ;
-        RECT 41.615 19.640 50.065 20.260 ;
-        RECT 95.375 16.700 118.225 16.900 ;
+        RECT 38.255 15.860 53.905 16.060 ;
+        RECT 43.535 16.280 64.465 16.480 ;
+        RECT 41.615 20.060 50.065 20.680 ;
+        RECT 95.375 19.640 118.225 19.840 ;
         RECT 84.815 20.480 112.945 21.100 ;
         RECT 118.580 5.735 118.780 6.025 ;
         RECT 127.580 5.735 127.780 6.025 ;

@@ -452,6 +452,38 @@ def test_an_error_in_the_log_fails(tmp_path):
         simulate_with(tmp_path, "echo 'doAnalyses: TRAN:  Timestep too small'")
 
 
+# a fake ngspice that stops on a deck without a start for the outputs and writes data for one with it
+APART = "grep -q '^.ic v(q)=-0.27 v(q_n)=-0.03$' deck.sp && printf '%s\\n%s\\n%s\\n' '{header}' '{line}' '{later}' > r.txt || echo '{fault}'"
+
+
+def apart_body(fault):
+    header = " ".join(["time"] + char.DATA)
+    line = " ".join(["0"] * (len(char.DATA) + 1))
+    later = " ".join(["1e-12"] + ["0"] * len(char.DATA))
+    return APART.format(header=header, line=line, later=later, fault=fault)
+
+
+def test_a_step_fault_reruns_the_deck_with_the_outputs_apart(tmp_path):
+    found = simulate_with(tmp_path, apart_body("doAnalyses: TRAN:  Timestep too small"))
+    assert found["r"].time == [0.0, 1.0]
+    assert "Timestep too small" in (tmp_path / "work" / "t" / "deck_symmetric.log").read_text()
+
+
+def test_another_fault_is_not_rerun(tmp_path):
+    with pytest.raises(CharError, match="singular matrix"):
+        simulate_with(tmp_path, apart_body("singular matrix"))
+
+
+def test_the_outputs_start_apart_only_on_a_rerun():
+    setting = setting_for()
+    setting.levels = dict(setting.levels, Q=(-0.28, -0.02), Q_N=(-0.28, -0.02))
+    run = char.Run("plain", {"D": 0, "D_N": 1, "CK": 0, "CK_N": 1}, [], {"Q": 1.0, "Q_N": 1.0}, 100.0)
+    assert ".ic " not in char.deck_text(setting, "test", [run])
+    text = char.deck_text(setting, "test", [run], start_apart=True)
+    assert ".ic v(q)=-0.28 v(q_n)=-0.02\n" in text
+    assert text.index(".ic ") < text.index(".control")
+
+
 def test_a_run_that_writes_nothing_fails(tmp_path):
     with pytest.raises(CharError, match="cannot read"):
         simulate_with(tmp_path, "exit 0")

@@ -104,6 +104,7 @@ def test_rule_report_states_every_row(gen, tmp_path):
     assert states.keys() == rows(ROOT / "rules" / "sg13g2.rules").keys()
     assert set(states.values()) <= {"binding", "slack", "unused", "read", "margin"}
     assert states["TRANS.strict"] == "binding"
+    assert states["M1.e.width"] == states["M1.e.run"] == "read"
 
 
 # listed miss: a 1.5 um Metal1 rail carries 1.5 mA to one tile edge, less than two
@@ -220,3 +221,39 @@ def test_one_bad_variant_leaves_no_output(gen, tmp_path):
     result = run(gen, "--out", tmp_path, "cml_lat_nx1_i1p5", "cml_foo_nx1_i0p5")
     assert result.returncode == 2
     assert not (tmp_path / "lef" / "cml_lat_nx1_i1p5.lef").exists()
+
+
+# SG13G2 Layout Rules, section 5.16: M1.e holds where at least one of two Metal1 lines is
+# wider than 0.3 um and they run side by side for more than 1.0 um
+M1E_WIDTH, M1E_RUN = 0.3, 1.0
+
+
+def ring_end_gaps(plan):
+    """(net, gap, run) of every Metal1 shape inside a tile beside a ring side strip wider
+    than M1E_WIDTH, over a run longer than M1E_RUN"""
+    strips = []
+    for inst in plan["instances"]:
+        if inst["name"].endswith((".ring_left", ".ring_right")):
+            width = float(inst["params"]["w"].rstrip("u"))
+            length = float(inst["params"]["l"].rstrip("u"))
+            strips.append((inst["x"], inst["y"], inst["x"] + width, inst["y"] + length, width))
+    assert strips, f"{plan['cell']}: no ring side strips in the plan"
+    found = []
+    for shape in plan["shapes"]:
+        if shape["layer"] != "Metal1" or shape["net"] == "VEE":
+            continue
+        x1, y1, x2, y2 = shape["box"]
+        for sx1, sy1, sx2, sy2, width in strips:
+            run = min(y2, sy2) - max(y1, sy1)
+            gap = max(sx1 - x2, x1 - sx2)
+            if width > M1E_WIDTH and run > M1E_RUN and gap >= 0:
+                found.append((shape["net"], round(gap, 3), round(run, 3)))
+    return found
+
+
+@pytest.mark.parametrize("variant", variants())
+def test_wide_track_ends_keep_m1e_from_the_ring(variant):
+    plan = json.loads((ROOT / "build" / "plan" / f"{variant}.json").read_text())
+    space = float(rows(ROOT / "rules" / "sg13g2.rules")["M1.e"][3])
+    close = [found for found in ring_end_gaps(plan) if found[1] < space - 1e-6]
+    assert not close, f"{variant}: (net, gap, run) closer than M1.e {space} um to the ring: {close}"

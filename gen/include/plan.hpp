@@ -67,6 +67,7 @@ struct Geometry {
     Nm res_head, res_metal_in, res_metal_out, res_inset, res_implant, res_salblock;
     Nm tap_cont_inset;
     Nm s1, s1_wide, s2, s2_wide, s3, s3_wide, w1, w2, w3;
+    Nm s1_wide_width, s1_wide_run;  // M1.e holds beside a line wider than the first, over a run longer than the second
 
     static Geometry make(const Rules& rules, const Pcells& pcells, const Library& library, int nx);
     int tracks_for(double current_ma) const;

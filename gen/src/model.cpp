@@ -65,6 +65,8 @@ Geometry Geometry::make(const Rules& rules, const Pcells& pcells, const Library&
 
     g.s1 = rules.nm("M1.b");
     g.s1_wide = rules.nm("M1.e");
+    g.s1_wide_width = rules.nm("M1.e.width");
+    g.s1_wide_run = rules.nm("M1.e.run");
     g.s2 = rules.nm("M2.b");
     g.s2_wide = rules.nm("M2.e");
     g.w1 = rules.nm("M1.a");

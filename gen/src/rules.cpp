@@ -231,7 +231,7 @@ Rules Rules::read(const std::string& path) {
     Rules rules;
     static const std::regex name(R"([A-Za-z][A-Za-z0-9]*(\.[A-Za-z0-9]+)*)");
     static const std::regex section(R"((LR|PS)[0-9]+(\.[0-9]+)*)");
-    static const std::vector<std::string> kinds = {"grid", "space", "width", "enclosure", "endcap", "area", "current", "density"};
+    static const std::vector<std::string> kinds = {"grid", "space", "width", "enclosure", "endcap", "area", "current", "density", "condition"};
     read_rows(path, "missing rule table", [&](int number, const std::string& body, const std::vector<std::string>& parts) {
         auto garbled = [&](const std::string& why) {
             return InputError(path + ":" + std::to_string(number) + ": " + why + ": " + body);

@@ -235,8 +235,13 @@ void StageRouter::metal1_tracks() {
         model_.need(rule, centre(t) - num(t.reach) - channel_low(t.channel, space));
         model_.need(rule, channel_high(t.channel, space) - centre(t) - num(t.reach));
         model_.need("M1.d", (t.hi - t.lo) * static_cast<int>(t.wire) - num(m1_area));
-        model_.need("M1.b", t.lo - num(g_.ring_metal_edge + g_.s1));
-        model_.need("M1.b", num(W - g_.ring_metal_edge - g_.s1) - t.hi);
+        // a track's end runs beside a ring side strip for the height of its wire or via
+        // pad, at most twice its reach
+        bool wide_end = (g_.ring > g_.s1_wide_width || t.wire > g_.s1_wide_width) && 2 * t.reach > g_.s1_wide_run;
+        Nm end_space = wide_end ? g_.s1_wide : g_.s1;
+        std::string end_rule = wide_end ? "M1.e" : "M1.b";
+        model_.need(end_rule, t.lo - num(g_.ring_metal_edge + end_space));
+        model_.need(end_rule, num(W - g_.ring_metal_edge - end_space) - t.hi);
         model_.fact("layout", t.lo <= t.hi);
     }
 

@@ -120,7 +120,11 @@ core, on the netlists of `signoff extract` with the stand-in VBT reference of th
 at tt, ss and ff. It writes `build/lib/gleam_CORNER.lib`; `make lib` copies them to `lib/`,
 which signoff holds equal to the rebuilt ones. Each library has a `latch` group for cml_lat
 and cml_lat_dup (CK to Q and D to Q arcs) and an `ff` group for cml_dff_dup (CK to Q),
-with setup and hold of D against the storing edge.
+with setup and hold of D against the storing edge. A deck starts from the DC operating
+point, where a holding latch sits with Q at Q_N; where ngspice stops there with too small a
+step, the deck runs once more with Q and Q_N started at their levels (`.ic`), and its first
+log is kept as `deck_symmetric.log`. The clock edges before each measured edge set the
+state either way.
 
 | item | how it is taken |
 |---|---|

@@ -1065,7 +1065,9 @@ def main(argv=None):
         for name in arguments.corners:
             if name not in project.corners:
                 raise CharError(f"no corner {name} in {arguments.config}")
-        pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        if not os.environ.get("PDK_ROOT"):
+            raise CharError("PDK_ROOT is not set: the kit comes from the environment")
+        pdk_root = Path(os.environ["PDK_ROOT"])
         kit_root = pdk_root / project.kit
         if not kit_root.is_dir():
             raise CharError(f"kit {project.kit} is not under {pdk_root}")

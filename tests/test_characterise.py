@@ -574,6 +574,13 @@ def test_the_liberty_reads_back():
 
 # runs
 
+def test_an_unset_kit_root_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert char.main(["--corners", "tt", "--out", str(tmp_path / "lib")]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
 def test_a_kit_that_is_not_there_fails(tmp_path, capsys):
     config = tmp_path / "nokit.toml"
     text = (ROOT / "signoff" / "gleam.toml").read_text().replace('include = "signoff/gleam.limits.toml"', "")
@@ -604,7 +611,9 @@ def test_charge_over_swing_in_ngspice(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     found = project()
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / found.kit
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / found.kit
     netlist = tmp_path / "plain.spice"
     netlist.write_text(".subckt plain D D_N CK CK_N Q Q_N VBT GND VEE\n"
                        "c1 D VEE 10f\nc2 D_N VEE 20f\nc3 CK VEE 5f\nc4 CK_N VEE 15f\nc5 VBT VEE 3f\n"

@@ -221,3 +221,9 @@ change, took 1257 s in the 2-core run of ``11aed6e`` on an otherwise idle machin
 nothing else running: pytest 227 s, characterisation 1679 s, logic 379 s, arcs 1536 s,
 spec 1775 s and faults 330 s. That is over the 60 minutes, and it stands in
 ``signoff/pending`` (``library:limit:ci_two_cores``).
+
+``.ci/run`` of commit ``e01c4f7``, which moves the Metal1 track ends of the 1.5 mA cells
+and cml_bias (design review row E1) and reruns a characterisation deck that stops with too
+small a step, took 1448 s (24.1 minutes) on all 8 cores in a clean clone with an empty
+HOME: pytest 188 s, characterisation 372 s, logic 81 s, arcs 90 s, spec 576 s and faults
+196 s. One delay deck of cml_dff_dup_nx1_i1p5 at ss runs twice in it.

@@ -223,14 +223,9 @@ def test_one_bad_variant_leaves_no_output(gen, tmp_path):
     assert not (tmp_path / "lef" / "cml_lat_nx1_i1p5.lef").exists()
 
 
-# SG13G2 Layout Rules, section 5.16: M1.e holds where at least one of two Metal1 lines is
-# wider than 0.3 um and they run side by side for more than 1.0 um
-M1E_WIDTH, M1E_RUN = 0.3, 1.0
-
-
-def ring_end_gaps(plan):
-    """(net, gap, run) of every Metal1 shape inside a tile beside a ring side strip wider
-    than M1E_WIDTH, over a run longer than M1E_RUN"""
+def ring_end_gaps(plan, width_limit, run_limit):
+    """(net, gap, run) of every Metal1 shape not on VEE that runs beside a ring side strip
+    for longer than run_limit, where the strip is wider than width_limit"""
     strips = []
     for inst in plan["instances"]:
         if inst["name"].endswith((".ring_left", ".ring_right")):
@@ -246,14 +241,34 @@ def ring_end_gaps(plan):
         for sx1, sy1, sx2, sy2, width in strips:
             run = min(y2, sy2) - max(y1, sy1)
             gap = max(sx1 - x2, x1 - sx2)
-            if width > M1E_WIDTH and run > M1E_RUN and gap >= 0:
+            if width > width_limit and run > run_limit and gap >= 0:
                 found.append((shape["net"], round(gap, 3), round(run, 3)))
     return found
 
 
+# M1.e holds beside a line wider than M1.e.width over a run longer than M1.e.run
 @pytest.mark.parametrize("variant", variants())
 def test_wide_track_ends_keep_m1e_from_the_ring(variant):
     plan = json.loads((ROOT / "build" / "plan" / f"{variant}.json").read_text())
-    space = float(rows(ROOT / "rules" / "sg13g2.rules")["M1.e"][3])
-    close = [found for found in ring_end_gaps(plan) if found[1] < space - 1e-6]
+    table = rows(ROOT / "rules" / "sg13g2.rules")
+    space, width, run = (float(table[name][3]) for name in ("M1.e", "M1.e.width", "M1.e.run"))
+    close = [found for found in ring_end_gaps(plan, width, run) if found[1] < space - 1e-6]
     assert not close, f"{variant}: (net, gap, run) closer than M1.e {space} um to the ring: {close}"
+
+
+def strip_plan(strip_width, shapes):
+    ring = {"name": "A.ring_left", "params": {"w": f"{strip_width}u", "l": "10.0u"}, "x": 0.2, "y": 1.0}
+    return {"cell": "test", "instances": [ring],
+            "shapes": [{"layer": "Metal1", "net": net, "box": box} for net, box in shapes]}
+
+
+def test_ring_end_gaps_take_runs_and_strips_just_past_the_bounds():
+    shapes = [("A", [0.88, 2.0, 3.0, 3.0]), ("B", [0.88, 4.0, 3.0, 5.005]), ("VEE", [0.88, 6.0, 3.0, 8.0])]
+    assert ring_end_gaps(strip_plan(0.5, shapes), 0.3, 1.0) == [("B", 0.18, 1.005)]
+    assert ring_end_gaps(strip_plan(0.3, shapes), 0.3, 1.0) == []
+    assert ring_end_gaps(strip_plan(0.305, shapes), 0.3, 1.0) == [("B", 0.375, 1.005)]
+
+
+def test_ring_end_gaps_need_the_ring():
+    with pytest.raises(AssertionError, match="no ring side strips"):
+        ring_end_gaps({"cell": "test", "instances": [], "shapes": []}, 0.3, 1.0)

@@ -219,11 +219,19 @@ change, took 1257 s in the 2-core run of ``11aed6e`` on an otherwise idle machin
 ``.ci/run`` of commit ``80439d0``, which adds only documents and a test to ``e33a4e2``, took
 4128 s (68.8 minutes) under ``taskset -c 0,1`` in a clean clone with an empty HOME, with
 nothing else running: pytest 227 s, characterisation 1679 s, logic 379 s, arcs 1536 s,
-spec 1775 s and faults 330 s. That is over the 60 minutes, and it stands in
-``signoff/pending`` (``library:limit:ci_two_cores``).
+spec 1775 s and faults 330 s. That is over the 60 minutes; it stood in ``signoff/pending``
+(``library:limit:ci_two_cores``) until the run of ``a791b01`` below.
 
 ``.ci/run`` of commit ``e01c4f7``, which moves the Metal1 track ends of the 1.5 mA cells
 and cml_bias (design review row E1) and reruns a characterisation deck that stops with too
 small a step, took 1448 s (24.1 minutes) on all 8 cores in a clean clone with an empty
 HOME: pytest 188 s, characterisation 372 s, logic 81 s, arcs 90 s, spec 576 s and faults
 196 s. One delay deck of cml_dff_dup_nx1_i1p5 at ss runs twice in it.
+
+``.ci/run`` of commit ``a791b01``, which adds only documents to ``e01c4f7``, took 2933 s
+(48.9 minutes) under ``taskset -c 0,1`` in a clean clone with an empty HOME, with nothing
+else running: pytest 171 s, characterisation 1286 s, logic 276 s, arcs 974 s, spec 1113 s
+and faults 278 s. That is within the 60 minutes. The run of ``80439d0``, which ran as many
+decks on the layouts before row E1 and no rerun, took 4128 s on the same cores, 1195 s
+more, with every stage slower; the 2-core figure moves that much with the machine's
+speed, so the margin is not assured.

@@ -483,7 +483,7 @@ where a check or budget would be wrong, low where only a report would be.
        M1.e from it. The rule table gained the rule's width and run as the condition rows
        M1.e.width and M1.e.run. The layouts of the cells with such tracks moved (the
        1.5 mA latches and flip-flop, and cml_bias); none changed size, and the 0.5 mA
-       cells are as before. On the moved layout three delay decks of
+       cells are as before. On the moved layout three runs of one delay deck of
        cml_dff_dup_nx1_i1p5 at ss stopped at 1.22 ns with too small a step, while a
        holding latch left its symmetric operating point; the characteriser runs such a
        deck once more with Q and Q_N started at their levels. The swing of

@@ -147,13 +147,15 @@ tails' count x Itail x vdd as well.
 
 ## Benches and datasheet
 
-The spec check of the sign-off runs five benches on the extracted netlists at tt, ss and
-ff. In the first four each cell is fed from its own copy of the stand-in VBT reference of
-the logic check.
+The spec check of the sign-off runs six benches on the extracted netlists at tt, ss and
+ff. In the swing, headroom, delay and toggle benches each cell is fed from its own copy of
+the stand-in VBT reference of the logic check; the held swing and bias benches take VBT
+from cml_bias_nx1_i0p5.
 
 | bench | measures | rows |
 |---|---|---|
 | `benches/swing.sp` | swing of Q and Q_N in clocked use with alternating data at 2, 4 and 6 Gbit/s, each latch the slave of a master-slave pair, read before the rising edges at which the load stores | swing |
+| `benches/swing_held.sp` | least per-bit peak of V(Q) - V(Q_N) of cml_dff_dup_nx1_i1p5 at 6 Gbit/s, D from a transparent cml_lat_nx1_i1p5, clock through npn13G2 followers, into a cml_dff_dup_nx1_i1p5 D input held with CK low (as behind a stopped clock) and 50 fF, on cml_bias_nx1_i0p5 at its stated fanout | swing_held |
 | `benches/headroom.sp` with `headroom.py` | static Vce and forward Vbc of every npn13G2 over four input states, at -40 and 125 C; tail currents; supply current; output levels; hottest junction | tail_current, vce_max, vbc_max, output_high, output_low; stretch vce_stretch, junction_stretch |
 | `benches/delay.sp` | CK-to-Q at the 50 % differential crossing, Q rising and falling | stretch delay_stretch |
 | `benches/toggle.sp` | highest clock of a divide-by-2 (Q_N to D) with 0.27 V swing, 2 to 40 GHz in 9 runs | stretch toggle_stretch |

@@ -7,14 +7,15 @@ finding of the review of the plan changes made with the first cell (V1 to V10) a
 repair from the review of the first cell (F1 to F12) has a row here, as does each finding
 made while the duplicated cells were built (D1 to D3), while they were characterised
 (B1 to B4), while the VBT track got its own check (K1) and while the Liberty was
-characterised (L1 to L4), while cml_bias was planned and built (G1 to G7), when the swing bench was clocked (W1) and
-in a kit-rule run on a clean checkout of 2d7ca14 (E1). A row gives the failing case, how severe it
-is, the fix or the reason for none, and the test or run that covers it. "Not built yet"
-marks a row whose covering test is still in ``signoff/pending``. Runs named
-``make review`` are the schematic decks of ``benches/review``, run on 2026-12-19 with
-the kit's typical models and VEE at -3.3 V, except the ``bias_template``,
-``bias_bandgap``, ``bias_start``, ``bias_headroom``, ``bias_loop`` and ``bias_zout``
-decks, run on 2026-12-20 at tt, ss and ff with their supplies and temperatures.
+characterised (L1 to L4), while cml_bias was planned and built (G1 to G7), when the
+swing bench was clocked (W1), in a kit-rule run on a clean checkout of 2d7ca14 (E1) and
+with a held load (H1). A row gives the failing case, how severe it is, the fix or the
+reason for none, and the test or run that covers it. "Not built yet" marks a row whose
+covering test is still in ``signoff/pending``. Runs named ``make review`` are the
+schematic decks of ``benches/review``, run on 2026-12-19 with the kit's typical models
+and VEE at -3.3 V, except the ``bias_template``, ``bias_bandgap``, ``bias_start``,
+``bias_headroom``, ``bias_loop`` and ``bias_zout`` decks, run on 2026-12-20 at tt, ss
+and ff with their supplies and temperatures.
 Severity is high where a cell would fail its specification or sign-off silently, medium
 where a check or budget would be wrong, low where only a report would be.
 
@@ -469,7 +470,7 @@ where a check or budget would be wrong, low where only a report would be.
        replaces the stand-in (``library:fixture:vbt``).
    * - W1
      - The swing bench held every latch and load transparent. In clocked use at ss
-       the swing misses 0.27 V, down to 0.2566 V at 6 Gbit/s (cml_dff_dup_nx1_i1p5).
+       the swing misses 0.27 V, down to 0.2588 V at 6 Gbit/s (cml_dff_dup_nx1_i1p5).
      - Medium
      - None after three attempts.
      - The swing row, listed in ``signoff/pending``.
@@ -486,14 +487,17 @@ where a check or budget would be wrong, low where only a report would be.
        cells are as before. On the moved layout three runs of one delay deck of
        cml_dff_dup_nx1_i1p5 at ss stopped at 1.22 ns with too small a step, while a
        holding latch left its symmetric operating point; the characteriser runs such a
-       deck once more with Q and Q_N started at their levels. The swing of
-       cml_dff_dup_nx1_i1p5 at ss fell from 0.2575 to 0.2566 V (W1), and the CK and CK_N
-       capacitance of cml_lat_nx1_i1p5 at ss rose from 9.37 and 9.40 fF to 10.04 and
-       9.68 fF, past the arcs check's factor of 1.35; both are listed.
+       deck once more with Q and Q_N started at their levels.
      - ``test_wide_track_ends_keep_m1e_from_the_ring`` in ``tests/test_generator.py``,
        on every variant's plan (it finds the three tracks in the plan of 2d7ca14);
        ``test_a_step_fault_reruns_the_deck_with_the_outputs_apart`` and
        ``test_another_fault_is_not_rerun`` in ``tests/test_characterise.py``.
+   * - H1
+     - After E1, CK's Metal3 ran beside Q in cml_dff_dup_nx1_i1p5; into a held load at ss
+       its swing fell to 0.2695 V.
+     - Medium
+     - In cml_dff_dup, clocks keep a free track from outputs, inputs from complements.
+     - Row swing_held; ``test_the_clear_pairs_keep_a_free_metal3_track``.
    * - B1
      - The per-level budget of R1 for the latches and flip-flop. Spec run of the benches
        (``benches/headroom.sp``, four input states, clock through an npn13G2 follower):

@@ -588,42 +588,42 @@ MACRO cml_dff_dup_nx1_i1p5
         RECT 32.060 13.295 32.260 14.845 ;
         RECT 73.340 14.555 73.540 15.275 ;
         RECT 82.460 13.295 82.660 14.845 ;
-        RECT 22.940 10.355 23.140 14.425 ;
-        RECT 31.580 13.295 31.780 14.425 ;
-        RECT 67.100 14.135 67.300 16.105 ;
-        RECT 82.940 13.295 83.140 14.425 ;
-        RECT 16.220 12.875 16.420 15.265 ;
-        RECT 45.500 14.975 45.700 16.525 ;
+        RECT 22.940 9.935 23.140 10.655 ;
+        RECT 31.580 9.935 31.780 13.585 ;
+        RECT 67.100 9.935 67.300 16.105 ;
+        RECT 82.940 9.935 83.140 13.585 ;
+        RECT 16.220 12.875 16.420 16.525 ;
+        RECT 45.500 16.235 45.700 16.955 ;
         RECT 18.140 12.035 18.340 12.755 ;
         RECT 34.460 12.035 34.660 14.005 ;
-        RECT 4.905 5.585 5.655 17.355 ;
-        RECT 27.945 16.245 28.695 21.295 ;
-        RECT 18.825 18.345 19.575 20.035 ;
-        RECT 38.985 5.585 39.735 19.455 ;
-        RECT 16.700 15.395 16.900 22.135 ;
-        RECT 45.980 7.835 46.180 15.685 ;
+        RECT 4.905 5.585 5.655 18.195 ;
+        RECT 27.945 17.085 28.695 21.295 ;
+        RECT 18.825 18.605 19.575 20.295 ;
+        RECT 38.985 5.585 39.735 20.295 ;
+        RECT 16.700 14.975 16.900 22.135 ;
+        RECT 45.980 7.835 46.180 15.265 ;
         RECT 55.580 14.975 55.780 15.695 ;
-        RECT 96.380 15.395 96.580 16.525 ;
-        RECT 7.580 10.355 7.780 12.055 ;
-        RECT 40.220 7.415 40.420 10.645 ;
-        RECT 57.500 10.355 57.700 15.685 ;
-        RECT 85.340 10.355 85.540 14.005 ;
-        RECT 1.820 6.575 2.020 9.805 ;
-        RECT 44.540 9.515 44.740 12.895 ;
-        RECT 13.340 5.315 13.540 6.865 ;
-        RECT 45.020 6.575 45.220 21.295 ;
-        RECT 62.985 5.585 63.735 19.035 ;
-        RECT 78.825 17.925 79.575 21.295 ;
-        RECT 69.705 16.245 70.455 22.135 ;
-        RECT 89.865 5.585 90.615 17.355 ;
-        RECT 57.980 13.715 58.180 22.135 ;
-        RECT 96.860 7.835 97.060 14.005 ;
-        RECT 57.020 9.515 57.220 12.475 ;
-        RECT 91.100 7.415 91.300 9.805 ;
-        RECT 56.060 7.415 56.260 8.135 ;
-        RECT 95.420 7.415 95.620 12.895 ;
-        RECT 64.220 7.415 64.420 20.725 ;
-        RECT 95.900 19.865 96.100 21.295 ;
+        RECT 96.380 14.975 96.580 16.525 ;
+        RECT 7.580 10.625 7.780 14.425 ;
+        RECT 40.220 7.415 40.420 14.425 ;
+        RECT 57.500 14.135 57.700 15.685 ;
+        RECT 85.340 13.715 85.540 14.435 ;
+        RECT 1.820 6.575 2.020 7.295 ;
+        RECT 44.540 6.995 44.740 12.895 ;
+        RECT 13.340 4.895 13.540 5.615 ;
+        RECT 45.020 4.895 45.220 21.295 ;
+        RECT 62.985 5.585 63.735 8.955 ;
+        RECT 78.825 7.845 79.575 21.295 ;
+        RECT 69.705 15.825 70.455 22.135 ;
+        RECT 89.865 5.585 90.615 16.935 ;
+        RECT 57.980 6.995 58.180 22.135 ;
+        RECT 96.860 6.995 97.060 8.125 ;
+        RECT 57.020 10.775 57.220 12.475 ;
+        RECT 91.100 7.415 91.300 11.065 ;
+        RECT 56.060 7.415 56.260 9.805 ;
+        RECT 95.420 9.515 95.620 12.895 ;
+        RECT 64.220 7.415 64.420 12.325 ;
+        RECT 95.900 12.035 96.100 21.295 ;
         RECT 2.425 16.020 4.275 17.575 ;
         RECT 2.590 17.835 4.110 18.035 ;
         RECT 2.380 15.520 2.580 15.810 ;
@@ -866,21 +866,21 @@ MACRO cml_dff_dup_nx1_i1p5
         RECT 91.100 7.415 91.300 7.705 ;
       LAYER Metal3 ;
         RECT 21.935 14.600 82.705 14.800 ;
-        RECT 22.895 14.180 83.185 14.380 ;
-        RECT 16.175 15.020 45.745 15.220 ;
+        RECT 22.895 9.980 83.185 10.180 ;
+        RECT 16.175 16.280 45.745 16.480 ;
         RECT 18.095 12.080 34.705 12.280 ;
-        RECT 4.930 16.280 28.670 17.320 ;
-        RECT 18.850 18.380 39.710 19.420 ;
-        RECT 16.655 15.440 96.625 15.640 ;
-        RECT 7.535 10.400 85.585 10.600 ;
-        RECT 1.775 9.560 44.785 9.760 ;
-        RECT 13.295 6.620 45.265 6.820 ;
-        RECT 63.010 17.960 79.550 19.000 ;
-        RECT 69.730 16.280 90.590 17.320 ;
-        RECT 57.935 13.760 97.105 13.960 ;
-        RECT 56.975 9.560 91.345 9.760 ;
-        RECT 56.015 7.460 95.665 7.660 ;
-        RECT 64.175 20.480 96.145 20.680 ;
+        RECT 4.930 17.120 28.670 18.160 ;
+        RECT 18.850 19.220 39.710 20.260 ;
+        RECT 16.655 15.020 96.625 15.220 ;
+        RECT 7.535 14.180 85.585 14.380 ;
+        RECT 1.775 7.040 44.785 7.240 ;
+        RECT 13.295 4.940 45.265 5.140 ;
+        RECT 63.010 7.880 79.550 8.920 ;
+        RECT 69.730 15.860 90.590 16.900 ;
+        RECT 57.935 7.040 97.105 7.240 ;
+        RECT 56.975 10.820 91.345 11.020 ;
+        RECT 56.015 9.560 95.665 9.760 ;
+        RECT 64.175 12.080 96.145 12.280 ;
         RECT 13.980 5.735 14.180 6.025 ;
         RECT 36.700 5.735 36.900 6.025 ;
         RECT 64.860 5.735 65.060 6.025 ;

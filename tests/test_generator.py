@@ -1,4 +1,5 @@
 import json
+import tomllib
 
 import pytest
 
@@ -272,3 +273,101 @@ def test_ring_end_gaps_take_runs_and_strips_just_past_the_bounds():
 def test_ring_end_gaps_need_the_ring():
     with pytest.raises(AssertionError, match="no ring side strips"):
         ring_end_gaps({"cell": "test", "instances": [], "shapes": []}, 0.3, 1.0)
+
+
+# the pairs of nets whose Metal3 wires gleam-gen keeps a free track apart where their
+# spans meet, by cell (the clear lists of gen/src/topology.cpp)
+CLEAR = {
+    "cml_dff_dup": [("CK", "Q"), ("CK", "Q_N"), ("CK_N", "Q"), ("CK_N", "Q_N"), ("D", "D_N"), ("CK", "CK_N"),
+                    ("MX", "MX_N")],
+}
+
+
+def crowded_links(plan, free_gap):
+    """(net, net, gap, run) of the Metal3 wires of a pair of the cell's clear list whose
+    spans meet and whose space is under free_gap"""
+    kind = next((kind for kind in CLEAR if plan["cell"].startswith(kind + "_")), None)
+    if kind is None:
+        raise ValueError(f"{plan['cell']}: no clear list for this cell")
+    pairs = {frozenset(pair) for pair in CLEAR[kind]}
+    wires = []
+    for shape in plan["shapes"]:
+        if shape["layer"] != "Metal3":
+            continue
+        box = shape["box"]
+        if len(box) != 4 or not all(isinstance(v, (int, float)) for v in box) or box[0] >= box[2] or box[1] >= box[3]:
+            raise ValueError(f"{plan['cell']}: garbled box of {shape['net']}")
+        wires.append((shape["net"], box))
+    missing = sorted({net for pair in pairs for net in pair} - {net for net, _ in wires})
+    if missing:
+        raise ValueError(f"{plan['cell']}: no Metal3 wire of {', '.join(missing)}")
+    found = []
+    for i, (a, box_a) in enumerate(wires):
+        for b, box_b in wires[i + 1:]:
+            if frozenset((a, b)) not in pairs:
+                continue
+            run = min(box_a[2], box_b[2]) - max(box_a[0], box_b[0])
+            gap = max(box_a[1], box_b[1]) - min(box_a[3], box_b[3])
+            if run > 0 and gap < free_gap - 1e-6:
+                found.append((a, b, round(gap, 3), round(run, 3)))
+    return found
+
+
+def free_track_gap():
+    """the space between two single-track Metal3 wires with one free track between them"""
+    pitch = tomllib.loads((ROOT / "drives.toml").read_text())["template"]["metal1_pitch"]
+    table = rows(ROOT / "rules" / "sg13g2.rules")
+    return 2 * pitch - float(table["M3.a"][3])
+
+
+@pytest.mark.parametrize("variant", [v for v in variants() if v.startswith(tuple(CLEAR))])
+def test_the_clear_pairs_keep_a_free_metal3_track(variant):
+    plan = json.loads((ROOT / "build" / "plan" / f"{variant}.json").read_text())
+    assert crowded_links(plan, free_track_gap()) == []
+
+
+def link_plan(cell, wires):
+    return {"cell": cell, "shapes": [{"layer": "Metal3", "net": net, "box": box} for net, box in wires]}
+
+
+def wire(y, x1=2.0, x2=40.0):
+    return [x1, y - 0.1, x2, y + 0.1]
+
+
+def flip_flop_wires(**moved):
+    """one wire of each net of the clear list, far apart, with some moved to another y"""
+    ys = {"CK": 5.0, "CK_N": 7.0, "Q": 9.0, "Q_N": 11.0, "D": 13.0, "D_N": 15.0, "MX": 17.0, "MX_N": 19.0}
+    ys.update(moved)
+    return [(net, wire(y)) for net, y in ys.items()]
+
+
+@pytest.mark.parametrize("order", ["clock first", "output first"])
+def test_a_clock_beside_an_output_is_found_in_either_order(order):
+    wires = flip_flop_wires(Q=5.42)
+    if order == "output first":
+        wires = [wires[2]] + wires[:2] + wires[3:]
+    found = crowded_links(link_plan("cml_dff_dup_nx1_i1p5", wires), 0.64)
+    assert [sorted(pair[:2]) for pair in found] == [["CK", "Q"]]
+    assert found[0][2:] == (0.22, 38.0)
+
+
+@pytest.mark.parametrize("space, count", [(0.635, 1), (0.64, 0)])
+def test_the_free_track_either_side_of_its_bound(space, count):
+    wires = flip_flop_wires(MX_N=17.2 + space)
+    assert len(crowded_links(link_plan("cml_dff_dup_nx1_i0p5", wires), 0.64)) == count
+
+
+def test_other_neighbours_and_apart_spans_are_not_found():
+    wires = flip_flop_wires(D=5.42) + [("SY_N", wire(9.42))]
+    wires = [(net, wire(12.42, 12, 30) if net == "CK_N" else box) for net, box in wires]
+    wires = [(net, wire(12.0, 2, 10) if net == "Q_N" else box) for net, box in wires]
+    assert crowded_links(link_plan("cml_dff_dup_nx1_i1p5", wires), 0.64) == []
+
+
+def test_crowded_links_refuse_garbled_and_missing_input():
+    with pytest.raises(ValueError, match="no clear list"):
+        crowded_links(link_plan("cml_lat_dup_nx1_i0p5", flip_flop_wires()), 0.64)
+    with pytest.raises(ValueError, match="no Metal3 wire of MX_N"):
+        crowded_links(link_plan("cml_dff_dup_nx1_i0p5", flip_flop_wires()[:-1]), 0.64)
+    with pytest.raises(ValueError, match="garbled box of Q"):
+        crowded_links(link_plan("cml_dff_dup_nx1_i0p5", [("Q", [5, 2, 1, 3])]), 0.64)

@@ -164,6 +164,8 @@ struct Topology {
     std::vector<StageUse> stages;  // left to right
     // same-polarity storage nets: never on adjacent Metal3 tracks over a common span
     std::vector<std::pair<std::string, std::string>> apart;
+    // nets whose Metal3 wires keep a free track between them over a common span
+    std::vector<std::pair<std::string, std::string>> clear;
     std::vector<std::string> signal_pins() const;
     const PortDef* port(const std::string& name) const;
     std::string net(const StageUse& use, const std::string& role) const;

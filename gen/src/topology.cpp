@@ -192,6 +192,10 @@ Topology cml_dff_dup() {
                 {"SA", &stage_def("dup"), slave_x},
                 {"SB", &stage_def("dup"), slave_y, true}};
     t.apart = {{"MX", "MY"}, {"MX_N", "MY_N"}, {"Q", "SY"}, {"Q_N", "SY_N"}};
+    // the clock edge would couple into the stored output, and each input pair
+    // (the master's outputs are the slave's D) into itself, counted twice
+    t.clear = {{"CK", "Q"}, {"CK", "Q_N"}, {"CK_N", "Q"}, {"CK_N", "Q_N"},
+               {"D", "D_N"}, {"CK", "CK_N"}, {"MX", "MX_N"}};
     return t;
 }
 

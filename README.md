@@ -84,7 +84,11 @@ collector side, so HBTs collecting on Q, Q_N and those collecting on Y, Y_N stan
 different stages. Each stage keeps its storage-side HBTs in the columns at its left edge,
 and the Y stage is drawn mirrored, so the two copies of a bit sit at the far ends of
 the latch (32.6 um apart, `doc/upset.rst`). Two free Metal3 tracks separate Q from Y and
-Q_N from Y_N, and inside a stage a free track or column separates their wires. Signal
+Q_N from Y_N, and inside a stage a free track or column separates their wires. In
+cml_dff_dup one free Metal3 track separates CK and CK_N from Q and Q_N, and each of D, CK
+and the master's outputs MX from its complement; gleam-gen adds such a pair to its model
+where a solution put the two closer, so a layout whose wires keep clear is placed as
+without the list. Signal
 pins are Metal2 pieces on 0.48 um columns across two Metal3 tracks that nothing else
 uses. `build/plan/VARIANT.rules.txt` lists for each rule row how close the layout comes
 to it: binding, or the slack the grid leaves.
